@@ -1,0 +1,37 @@
+invref start-up from a supply ramp
+.include circuits/invref.spice
+
+vsupply vdd 0 dc {vdd} pwl(0 0 {vdd_ramp} {vdd})
+vref ref 0 0.75
+rsource ref vin 5k
+vtest test_drive 0 0
+rtest test_drive test 10k
+vsel sel_drive 0 0
+rsel sel_drive sel 10k
+xdut vdd 0 vin vout vout test sel atest invref
+cload vout 0 2p
+ratest atest 0 100meg
+cpin atest 0 1p
+
+.csparam stop_time = {vdd_ramp + 20u}
+.csparam quiet_from = {vdd_ramp + 19u}
+
+* The live check compares the end of the ramp run with an operating point of
+* the same circuit, so a bias that never started fails even though VOUT sits
+* still inside its own band.
+.control
+save vdd vin vout vsupply#branch
+op
+let supply_op = i(vsupply)
+set supply_op_text = $&supply_op
+tran 2n $&stop_time 0 10n uic
+wrdata startup.txt v(vdd) v(vout)
+meas tran supply_end avg i(vsupply) from=$&quiet_from to=$&stop_time
+meas tran vout_end find v(vout) at=$&stop_time
+meas tran vin_end find v(vin) at=$&stop_time
+let live_error_mv = (vout_end - vin_end)*1e3
+let live_current_pct = (supply_end/$supply_op_text - 1)*100
+echo "live_error_mv = $&live_error_mv"
+echo "live_current_pct = $&live_current_pct"
+.endc
+.end

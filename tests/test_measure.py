@@ -1,0 +1,141 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from invref import measure
+
+CASES = Path(__file__).parent / "cases"
+LN100 = math.log(100.0)
+
+
+def write_wrdata(path, time, *signals):
+    with open(path, "w") as handle:
+        for k, t in enumerate(time):
+            handle.write(" ".join(f"{t:.12e} {signal[k]:.12e}" for signal in signals) + "\n")
+
+
+def step_run(folder, tau_rise, tau_fall, low=0.65, high=0.85, out_low=None, out_high=None):
+    """Second cycle of the step bench with first-order edges of known time constants."""
+    out_low = low if out_low is None else out_low
+    out_high = high if out_high is None else out_high
+    time = np.linspace(0.0, 700e-9, 70001)
+    source = np.where((time >= 400e-9) & (time < 550e-9), high, low)
+    output = np.full_like(time, out_low)
+    rising = (time >= 400e-9) & (time < 550e-9)
+    output[rising] = out_high - (out_high - out_low) * np.exp(-(time[rising] - 400e-9) / tau_rise)
+    falling = time >= 550e-9
+    start = output[rising][-1]
+    output[falling] = out_low + (start - out_low) * np.exp(-(time[falling] - 550e-9) / tau_fall)
+    write_wrdata(folder / "step.txt", time, source, output)
+
+
+# settling
+
+def test_first_order_edges_known_answer(tmp_path):
+    step_run(tmp_path, 4e-9, 6e-9)
+    figures = measure.step_figures(str(tmp_path))
+    assert figures["settle_rise_ns"] == pytest.approx(4 * LN100, abs=0.05)
+    assert figures["settle_fall_ns"] == pytest.approx(6 * LN100, abs=0.05)
+
+
+def test_edges_are_not_swapped(tmp_path):
+    step_run(tmp_path, 6e-9, 4e-9)
+    figures = measure.step_figures(str(tmp_path))
+    assert figures["settle_rise_ns"] == pytest.approx(6 * LN100, abs=0.05)
+    assert figures["settle_fall_ns"] == pytest.approx(4 * LN100, abs=0.05)
+
+
+def test_ringing_counts_its_last_exit():
+    time = np.linspace(0.0, 200e-9, 200001)
+    tau, period = 10e-9, 20e-9
+    signal = 0.2 * (1 - np.exp(-time / tau) * np.cos(2 * np.pi * time / period))
+    answer = measure.settling_time(time, signal, 0.0, 200e-9, 2e-3)
+    envelope = tau * LN100
+    assert envelope - period / 2 < answer <= envelope
+
+
+def test_short_output_swing(tmp_path):
+    step_run(tmp_path, 4e-9, 4e-9, out_high=0.84)
+    figures = measure.step_figures(str(tmp_path))
+    assert figures["swing_error_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["error_high_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["error_low_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_follower_error_signs(tmp_path):
+    step_run(tmp_path, 4e-9, 4e-9, out_low=0.653, out_high=0.849)
+    figures = measure.step_figures(str(tmp_path))
+    assert figures["error_low_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["error_high_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["swing_error_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_step_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.step_figures(str(tmp_path))
+
+
+def test_step_garbled_file(tmp_path):
+    shutil.copy(CASES / "step_garbled.txt", tmp_path / "step.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(str(tmp_path))
+
+
+def test_step_cli_fails_on_garbled(tmp_path, capsys):
+    shutil.copy(CASES / "step_garbled.txt", tmp_path / "step.txt")
+    assert measure.main(["step", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_step_cli_prints_figures(tmp_path, capsys):
+    step_run(tmp_path, 4e-9, 6e-9)
+    assert measure.main(["step", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_rise_ns"]) == pytest.approx(4 * LN100, abs=0.05)
+
+
+# start-up
+
+def startup_run(folder, ramp, output):
+    time = np.linspace(0.0, ramp + 20e-6, 20001)
+    supply = np.clip(time / ramp, 0.0, 1.0) * 1.2
+    write_wrdata(folder / "startup.txt", time, supply, output(time, ramp))
+    return time
+
+
+def test_inside_before_ramp_end_gives_zero(tmp_path):
+    startup_run(tmp_path, 50e-6, lambda t, ramp: np.where(t < ramp - 7e-6, 0.0, 0.75))
+    assert measure.startup_figures(str(tmp_path))["ready_us"] == 0.0
+
+
+def test_settling_after_ramp_known_answer(tmp_path):
+    tau = 0.5e-6
+    startup_run(tmp_path, 100e-9,
+                lambda t, ramp: np.where(t < ramp, 0.0, 0.75 * (1 - np.exp(-(t - ramp) / tau))))
+    expected = tau * math.log(0.75 / 2e-3)
+    assert measure.startup_figures(str(tmp_path))["ready_us"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+def test_late_start_known_answer(tmp_path):
+    startup_run(tmp_path, 100e-9, lambda t, ramp: np.where(t < 3.1e-6, 1.2, 0.75))
+    assert measure.startup_figures(str(tmp_path))["ready_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_never_entering_fails(tmp_path):
+    startup_run(tmp_path, 100e-9, lambda t, ramp: 0.75 * t / t[-1])
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.startup_figures(str(tmp_path))
+
+
+def test_startup_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.startup_figures(str(tmp_path))
+
+
+def test_startup_truncated_run(tmp_path):
+    shutil.copy(CASES / "startup_truncated.txt", tmp_path / "startup.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
