@@ -40,10 +40,11 @@ iinj_i085 0 fb_i085 dc 0 ac 1
 save out_v065 fb_v065 out_v075 fb_v075 out_v085 fb_v085 vinj_i065#branch vinj_i075#branch vinj_i085#branch
 ac dec 50 1 10g
 
-* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
+* Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = iy/(1 - iy) written
+* out, since iy (the injected current taken by the output) is 1 at DC
 let tv = -v(out_v075)/v(fb_v075)
-let ti = i(vinj_i075)/(1 - i(vinj_i075))
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let iy = i(vinj_i075)
+let loop = (tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
 meas ac crossing_hz when loop_db=0
@@ -52,12 +53,12 @@ let ugf_mhz = crossing_hz/1e6
 let pm_deg = 180 + crossing_deg
 let gain_db = loop_db[0]
 
-let tv_low = -v(out_v065)/v(fb_v065)
-let ti_low = i(vinj_i065)/(1 - i(vinj_i065))
-let gain_low_db = db((tv_low*ti_low - 1)/(tv_low + ti_low + 2))[0]
-let tv_high = -v(out_v085)/v(fb_v085)
-let ti_high = i(vinj_i085)/(1 - i(vinj_i085))
-let gain_high_db = db((tv_high*ti_high - 1)/(tv_high + ti_high + 2))[0]
+let tv = -v(out_v065)/v(fb_v065)
+let iy = i(vinj_i065)
+let gain_low_db = db((tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy))[0]
+let tv = -v(out_v085)/v(fb_v085)
+let iy = i(vinj_i085)
+let gain_high_db = db((tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy))[0]
 
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"

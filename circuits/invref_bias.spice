@@ -1,0 +1,30 @@
+* invref_bias: constant-gm beta multiplier with start-up, sources ibias into the OTA's M8
+
+.subckt invref_bias vdd vss ibias
+
+* multiplier core, K = 8
+xm1 vn vn vss vss sg13_lv_nmos w=1.6u l=1u ng=1 ; 5 uA at the current density and length of the OTA pair, so gm1 tracks 1/RB
+xm2 nd vn ns vss sg13_lv_nmos w=12.8u l=1u ng=8 ; K = 8 fingers of the xm1 finger, a 3x3 array around xm1
+
+* nmos cascodes
+* Without them the DIBL of xm2 at L = 1 um moves ibias by 36 %/V of supply.
+xm1c vc vc vn vss sg13_lv_nmos w=25.6u l=1u ng=16 ; deep weak inversion keeps vc low for xm3 at 1.08 V and -40 C
+xm2c vp vc nd vss sg13_lv_nmos w=6.4u l=1u ng=4 ; 4x narrower than xm1c, so xm2c gets the spare VDS when hot
+
+* RB, four pieces in series
+xrb1 ns r1 vss rppd w=1u l=20u b=0 ; about 20.8 kOhm in all, sets 5 uA at typical
+xrb2 r1 r2 vss rppd w=1u l=20u b=0
+xrb3 r2 r3 vss rppd w=1u l=20u b=0
+xrb4 r3 vss vss rppd w=1u l=20u b=0
+
+* pmos mirror and output
+xm3 vc vp vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ; long L for mirror accuracy, W/L = 8 lifts vp for the cascode headroom when hot
+xm4 vp vp vdd vdd sg13_lv_pmos w=32u l=4u ng=16
+xm5 ibias vp vdd vdd sg13_lv_pmos w=64u l=4u ng=32 ; twice xm4, 10 uA into M8
+
+* start-up
+xm6 x vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
+xm7 x vn vss vss sg13_lv_nmos w=1u l=1u ; pulls x low once vn is up
+xm8 vp x vn vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vn while x is high
+
+.ends invref_bias

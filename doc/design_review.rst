@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan of invref was reviewed before any circuit was drawn, and again later
+from the plan and the specification alone. Each finding below is a failing case
+that the reviews worked by hand. The table keeps, for each one, how severe it
+is, what we changed, and the test or run that covers it today. Rows marked
+*pending* are on the pending list that CI prints (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The second pole was budgeted as gm6/(2 pi C2). With C1 of about
+       0.3 pF against a 0.6 pF Cc, the full expression puts fp2 near 60 MHz,
+       below the 80 MHz GBW, and the phase margin near 51 deg at fast_cold
+       before extraction.
+     - high
+     - fp2 from the full expression with C1. Cc 0.8 pF, gm1 400 uS, I7
+       200 uA, gm6 near 3 mS, Rz near the top of its window.
+     - ``phase_margin`` row at every corner (``signoff run``, loop bench);
+       ``tools/sizing.py`` prints the predicted fp2 and phase margin per
+       corner beside it.
+   * - 2
+     - The DC gain came to 54 to 56 dB at slow_hot with M6 at gm/ID 12, M7
+       at L = 2 um and the real drain voltages.
+     - high
+     - M5, M7 and M8 at L = 5 um, M3, M4 and M6 near gm/ID 16, gain budgeted
+       device by device at slow_hot.
+     - ``dc_gain`` row at every corner; the loop bench prints
+       ``gain_low_db`` and ``gain_high_db`` (stretch rows ``gain_low`` and
+       ``gain_high``); ``tools/sizing.py`` prints the gain at 0.65, 0.75 and
+       0.85 V per corner.
+   * - 3
+     - At 1.08 V the input ceiling is 0.80 to 0.83 V, and at 105 C M6's
+       saturation voltage eats the room above an 0.85 V output.
+     - high
+     - Three headroom conditions held with 50 mV to spare at the slow
+       corners.
+     - ``tools/sizing.py`` prints the three margins per corner; loop gain at
+       0.65 and 0.85 V and the step rows at every corner; ``step_swing`` row
+       (second review, case 4).
+   * - 4
+     - One unit of M5 is not tail/10 with the first unit sizes (tail/20 or
+       tail/4).
+     - high
+     - One 2 uA unit of w = 2 um, l = 5 um: M8 5 units, M5 30, M7 100, the
+       copy 3, and a replica cascode at W1/5.
+     - ``tests/test_sizing.py`` checks the unit counts give exactly 1:10;
+       ``test_current`` row at every corner.
+   * - 5
+     - ready_us after a 50 us ramp is negative, and a WHEN measure from the
+       end of the ramp finds nothing.
+     - high
+     - ready_us runs from the end of the ramp to the last exit from
+       +-2 mV, zero if already inside; the run lasts 20 us past the ramp, and
+       a run that never settles fails.
+     - ``startup`` row at both ramps and every corner;
+       ``tests/test_measure.py`` holds the known answers (inside before the
+       ramp ends, settling after it, never entering, missing and garbled
+       waveforms).
+   * - 6
+     - The decoder has no clock, so static timing finds no constrained path.
+     - medium
+     - A virtual clock with input and output delays, and a flow script that
+       fails where no path is timed.
+     - *pending*: the synthesized decoder and its flow are not built yet
+       (``flow_setup_slack``, ``flow_hold_slack``).
+   * - 7
+     - Near 55 deg of phase margin, dropping the mirror pole from the model
+       moves the rising settling by 28 %.
+     - medium
+     - The model carries the mirror pole; the phase margin is held at 60 deg
+       or more where it can be.
+     - *pending*: the Verilog-A model is not built yet (``model_rise``,
+       ``model_fall``).
+   * - 8
+     - The whole run was estimated at 50 CPU-minutes.
+     - low
+     - Keep the 50 us start-up the longest transient and aim faults at short
+       benches.
+     - ``.ci/run`` prints the duration of the run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The start-up row passes when the bias never starts: VOUT sits still
+       inside its own band, and the other benches start from an operating
+       point that finds the live state.
+     - high
+     - The start-up bench compares the end of its ramp run with an operating
+       point of the same circuit. The power bench prints its figure only when
+       VOUT tracks VIN at the end of its ramp run.
+     - Rows ``startup_live_output`` (VOUT within 10 mV of VIN) and
+       ``startup_live_current`` (supply current within 10 % of the live
+       operating point's) at both ramps and every corner.
+   * - 2
+     - The 5 kOhm source and the gate capacitance of a 2 um input pair add a
+       loop pole near 150 MHz, which costs about 20 deg at 65 MHz, and a loop
+       bench driven from an ideal source hides it.
+     - high
+     - The loop bench drives VIN through 5 kOhm. The pair moved to
+       L = 1 um, and the sizing script carries the input pole.
+     - ``phase_margin`` row at every corner with the 5 kOhm source.
+   * - 3
+     - No bench runs the top level in test mode, so a swapped enable or a
+       swapped vbn and drain at the mux passes every row.
+     - high
+     - The itest bench also runs the real top level with TEST high, once
+       with SEL low and once with SEL high.
+     - Rows ``test_current_top`` (copy current of the top level within 1 % of
+       the leaf blocks') and ``vbn_readout`` (ATEST within 3 mV of vbn).
+   * - 4
+     - The settling rows pass when the output settles to the wrong level,
+       because the final value is VOUT's own.
+     - medium
+     - The step bench reports the settled output swing against the 0.2 V
+       input step.
+     - Row ``step_swing`` (within 2 mV) at every corner;
+       ``tests/test_measure.py`` checks the swing on a known short output.
