@@ -52,6 +52,7 @@ meas ac crossing_deg find loop_deg at=crossing_hz
 let ugf_mhz = crossing_hz/1e6
 let pm_deg = 180 + crossing_deg
 let gain_db = loop_db[0]
+wrdata loop.txt loop_db loop_deg
 
 let tv = -v(out_v065)/v(fb_v065)
 let iy = i(vinj_i065)

@@ -112,7 +112,12 @@ Second review
        VOUT tracks VIN at the end of its ramp run.
      - Rows ``startup_live_output`` (VOUT within 10 mV of VIN) and
        ``startup_live_current`` (supply current within 10 % of the live
-       operating point's) at both ramps and every corner.
+       operating point's) at both ramps and every corner. Run once outside
+       CI with the start-up kick of the bias tied off: at slow_cold the loop
+       bench still passed from its operating point, while the start-up runs
+       failed at both ramps (VOUT still outside its band 1.2 us before the
+       end of the run). The supply current stands in for the tail current
+       here, because vdd1 is tied to VDD inside the top level.
    * - 2
      - The 5 kOhm source and the gate capacitance of a 2 um input pair add a
        loop pole near 150 MHz, which costs about 20 deg at 65 MHz, and a loop
@@ -120,7 +125,11 @@ Second review
      - high
      - The loop bench drives VIN through 5 kOhm. The pair moved to
        L = 1 um, and the sizing script carries the input pole.
-     - ``phase_margin`` row at every corner with the 5 kOhm source.
+     - ``phase_margin`` row at every corner with the 5 kOhm source. Run once
+       outside CI with the source shorted: the 5 kOhm source costs 2.3 deg
+       at typical, 2.9 deg at fast_cold and 1.8 deg at slow_hot with the
+       1 um pair (schematic). The model is not built yet and must carry the
+       input pole.
    * - 3
      - No bench runs the top level in test mode, so a swapped enable or a
        swapped vbn and drain at the mux passes every row.
@@ -128,7 +137,10 @@ Second review
      - The itest bench also runs the real top level with TEST high, once
        with SEL low and once with SEL high.
      - Rows ``test_current_top`` (copy current of the top level within 1 % of
-       the leaf blocks') and ``vbn_readout`` (ATEST within 3 mV of vbn).
+       the leaf blocks') and ``vbn_readout`` (ATEST within 3 mV of vbn). The
+       swapped enables are a planted fault that ``signoff run`` plants and
+       must see fail. A swap of drain and vbn at the mux, run once outside CI,
+       failed both rows too (+506 % and -377 mV at typical).
    * - 4
      - The settling rows pass when the output settles to the wrong level,
        because the final value is VOUT's own.
@@ -137,3 +149,6 @@ Second review
        input step.
      - Row ``step_swing`` (within 2 mV) at every corner;
        ``tests/test_measure.py`` checks the swing on a known short output.
+       The present design holds the swing within 0.12 mV at every corner and
+       at the crossings (schematic), although its loop gain at 0.85 V is
+       only 51.7 dB at slow_hot.

@@ -1,0 +1,61 @@
+"""Datasheet curves from the typical runs of the loop and step benches."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from invref.measure import read_wrdata  # noqa: E402
+
+
+def loop_plot(folder, path):
+    frequency, (magnitude, phase) = read_wrdata(os.path.join(folder, "loop.txt"), 2)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.semilogx(frequency, magnitude)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("loop gain (dB)")
+    bottom.semilogx(frequency, phase)
+    bottom.axhline(-180, color="grey", linewidth=0.5)
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.set_title("Loop gain at 0.75 V, typical, schematic")
+    for axis in (top, bottom):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def step_plot(folder, path):
+    time, (source, output) = read_wrdata(os.path.join(folder, "step.txt"), 2)
+    shown = time >= 380e-9
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot((time[shown] - 400e-9) * 1e9, source[shown], label="source (before 5 kOhm)")
+    axis.plot((time[shown] - 400e-9) * 1e9, output[shown], label="VOUT")
+    axis.set_xlabel("time from the rising edge (ns)")
+    axis.set_ylabel("V")
+    axis.set_title("0.2 V steps into 2 pF, typical, schematic")
+    axis.legend(loc="center right")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("loop_run")
+    parser.add_argument("step_run")
+    parser.add_argument("out")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    loop_plot(args.loop_run, os.path.join(args.out, "loop_typical.png"))
+    step_plot(args.step_run, os.path.join(args.out, "step_typical.png"))
+
+
+if __name__ == "__main__":
+    main()

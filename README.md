@@ -1,0 +1,71 @@
+# invref
+
+invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4 GHz radio, on IHP SG13G2 at 1.2 V (sg13_lv devices). It follows a 0.65 to 0.85 V reference tap, fed through 5 kOhm, into the 2 pF reference input of the ADC, and settles each 0.2 V kick within the sample. The amplifier is a two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS common-source driver, Cc in cap_cmim through Rz in rppd). Its bias comes from a constant-gm beta multiplier whose resistor is the same rppd as Rz, so the bandwidth and the zero follow one resistor over process and temperature instead of kT/q. A test mode shows a 1:10 copy of the tail current, or the bias voltage, at the ATEST pin.
+
+```
+            VDD ──┬─────────────────┬──────────────────────────┐
+                  │                 │                          │
+           ┌──────┴─────┐   vbn    ┌┴───────────────┐          │
+           │ invref_bias├─────────►│ invref_ota     ├──► VOUT ─┼── 2 pF (ADC)
+           │ beta mult. │  VIN ───►│ inp  M1-M8     │          │
+           │ + start-up │  VFB ───►│ inn  Cc, Rz    │          │
+           └────────────┘          └────────────────┘          │
+                 vbn │                                         │
+           ┌─────────┴──┐ drain ┌─────────────┐                │
+           │invref_itest├──────►│ invref_tmux ├──► ATEST       │
+           │ 3 units +  │  vbn─►│ two TGs     │                │
+           │ cascode    │       └──────▲──────┘                │
+           └────────────┘              │ enables               │
+           TEST, SEL ────────►┌────────┴────┐                  │
+                              │ invref_tctl │                  │
+                              └─────────────┘                  │
+            VSS ───────────────────────────────────────────────┘
+```
+
+The loop closes outside the macro: VFB is tied to VOUT at the load.
+
+## Results
+
+Worst figure over the four corners of the specification (typical, slow_hot, slow_cold, fast_cold). Every figure is from the schematic, made by `signoff run signoff/invref.toml` (the run CI makes); the core is not drawn yet and the Verilog-A model is not built yet. The per-corner table is in doc/datasheet.rst.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 43.0 MHz | slow_hot | schematic |
+| Loop phase margin | ≥ 50 deg | 54.8 deg | fast_cold | schematic |
+| DC loop gain at 0.75 V | ≥ 55 dB | 56.0 dB | slow_hot | schematic |
+| 1 % settling, rising, typical | ≤ 25 ns | 12.9 ns | typical | schematic |
+| 1 % settling, falling, typical | ≤ 25 ns | 13.9 ns | typical | schematic |
+| 1 % settling, rising | ≤ 35 ns | 14.7 ns | slow_cold | schematic |
+| 1 % settling, falling | ≤ 35 ns | 16.8 ns | slow_cold | schematic |
+| Input offset, one sigma, 30 samples | ≤ 4 mV | 2.05 mV | typical | schematic |
+| Test-current copy error | within ±5 % | -0.37 % | fast_cold | schematic |
+| Supply power | ≤ 0.4 mW | 0.357 mW | typical | schematic |
+| Start-up after the supply ramp | ≤ 10 us | 2.23 us | slow_cold, 100 ns ramp | schematic |
+| PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 32.7 dB | slow_hot | schematic |
+| Unity-gain frequency (stretch) | ≥ 50 MHz | 43.0 MHz, missed | slow_hot | schematic |
+| Model settling against transistors | within ±15 % | not built | | model |
+
+Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+
+## Getting started
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification at every corner; only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. On a fresh machine, these two commands set up the Python packages (numpy, scipy, matplotlib, pytest) and do the work:
+
+```
+make typical    # the whole circuit at the typical corner, printing its table
+make test       # builds the gm/ID tables and passes the tests
+```
+
+`make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI. Other targets: `make sizing` prints the sizing script's per-corner predictions, `make crossings` runs the corners outside the signed-off four, `make plots` and `make results` remake the datasheet's curves and table.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and the top level invref.spice |
+| benches/ | plain ngspice testbenches, one a figure group |
+| invref/ | measurements (settling, start-up) and gm/ID table lookup |
+| tools/ | gm/ID table builder, sizing script, datasheet table and plots |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, notes on design failures |
