@@ -27,4 +27,11 @@ xm6 x vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the
 xm7 x vn vss vss sg13_lv_nmos w=1u l=1u ; pulls x low once vn is up
 xm8 vp x vn vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vn while x is high
 
+* estimated wire loads, 2 fF per 10 um of route
+cw_vn vn vss 6f
+cw_vp vp vss 8f
+cw_vc vc vss 4f
+cw_nd nd vss 2f
+cw_x x vss 2f
+
 .ends invref_bias

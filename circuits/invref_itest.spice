@@ -12,5 +12,8 @@ xm9 source ibias vss vss sg13_lv_nmos w=6u l=5u ng=3
 * effect.
 xm10 drain sense source vss sg13_lv_nmos w=1.92u l=1u ng=1
 
+* estimated wire load, 2 fF per 10 um of route
+cw_source source vss 2f
+
 * vdd is unused, no well or bias of this block ties to it
 .ends invref_itest

@@ -104,14 +104,14 @@ Corners that the ranges allow besides the four above were run once with
      - 56.7
      - 59.6 / 57.7 / 54.8
      - 12.1 / 17.0
-     - 2.17
+     - 2.46
      - 36.0
    * - ff, 1.08 V, 105 C, high passives
      - 44.1
      - 65.1
      - 57.7 / 55.8 / 52.0
      - 13.8 / 15.4
-     - 0.98
+     - 0.97
      - 32.9
    * - tt, 1.32 V, 105 C
      - 52.2
@@ -125,14 +125,14 @@ Corners that the ranges allow besides the four above were run once with
      - 56.4
      - 62.9 / 62.0 / 60.7
      - 11.6 / 16.4
-     - 1.08
-     - 36.3
+     - 1.20
+     - 36.4
    * - ff, 1.08 V, -40 C, low passives
      - 63.4
      - 55.1
      - 59.5 / 57.7 / 54.8
      - 11.8 / 17.1
-     - 0.94
+     - 1.00
      - 36.4
 
 Known limitations

@@ -1,0 +1,92 @@
+"""The benches on ideal stand-in blocks with known answers, under plain ngspice."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from invref import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests/cases/standin_blocks.spice"
+
+
+def run_bench(tmp_path, bench, params=""):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (ROOT / f"benches/{bench}.sp").read_text()
+    include = f".param vdd=1.2 {params}\n.include {STANDIN}\n.include {ROOT / 'circuits/invref.spice'}"
+    deck = deck.replace(".include circuits/invref.spice", include)
+    (tmp_path / f"{bench}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "Error" not in output and "failed" not in output, output
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def test_offset_bench(tmp_path):
+    assert run_bench(tmp_path, "offset")["offset_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_psrr_bench(tmp_path):
+    # 1 % of vdd through a high pass at 159.15 kHz, read at 1 MHz
+    expected = -20 * math.log10(0.01 / (1 + (159.155e3 / 1e6) ** 2) ** 0.5)
+    assert run_bench(tmp_path, "psrr")["psrr_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_power_bench(tmp_path):
+    # 10 uA bias, 60 uA tail and 100 uA in 12 kOhm, all from 1.2 V
+    assert run_bench(tmp_path, "power")["power_mw"] == pytest.approx(1.2 * 170e-6 * 1e3, rel=1e-3)
+
+
+def test_itest_bench(tmp_path):
+    figures = run_bench(tmp_path, "itest")
+    assert figures["copy_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["top_copy_pct"] == pytest.approx(0.0, abs=0.01)
+    # vbn has 40 kOhm behind it, the gate 100 kOhm, the meter 10 MOhm
+    vbn = 10e-6 / (1 / 40e3 + 1 / 10.1e6)
+    assert figures["vbn_readout_mv"] == pytest.approx(-vbn * 100e3 / 10.1e6 * 1e3, abs=0.01)
+
+
+def test_itest_bench_sees_swapped_enables(tmp_path):
+    top = (ROOT / "circuits/invref.spice").read_text()
+    swapped = top.replace("atest en_i en_ib en_v en_vb invref_tmux", "atest en_v en_vb en_i en_ib invref_tmux")
+    assert swapped != top
+    (tmp_path / "swapped.spice").write_text(swapped)
+    deck = (ROOT / "benches/itest.sp").read_text().replace(
+        ".include circuits/invref.spice",
+        f".param vdd=1.2\n.include {STANDIN}\n.include {tmp_path / 'swapped.spice'}")
+    (tmp_path / "itest.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "itest.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert abs(float(figures["top_copy_pct"])) > 1 or abs(float(figures["vbn_readout_mv"])) > 3
+
+
+def test_step_bench(tmp_path):
+    # the stand-in follows its input at once, so VOUT is the 1 ns source edge plus 1 mV
+    run_bench(tmp_path, "step")
+    figures = measure.step_figures(str(tmp_path))
+    assert figures["settle_rise_ns"] == pytest.approx(1.0, abs=0.05)
+    assert figures["settle_fall_ns"] == pytest.approx(1.0, abs=0.05)
+    assert figures["error_low_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["swing_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("ramp, ramp_s", [("100n", 100e-9), ("50u", 50e-6)])
+def test_startup_bench(tmp_path, ramp, ramp_s):
+    figures = run_bench(tmp_path, "startup", f"vdd_ramp={ramp}")
+    assert figures["live_error_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["live_current_pct"] == pytest.approx(0.0, abs=0.01)
+
+    # The ramp charges the 1 us high pass of the stand-in, and 1 % of it
+    # reaches VOUT: 11.4 mV after the 100 ns ramp, 0.24 mV after the 50 us one.
+    tau = 1e-6
+    peak = 0.01 * tau * (1.2 / ramp_s) * (1 - math.exp(-ramp_s / tau))
+    expected = tau * math.log(peak / 2e-3) if peak > 2e-3 else 0.0
+    ready = measure.startup_figures(str(tmp_path))["ready_us"]
+    assert ready == pytest.approx(expected * 1e6, abs=0.01)

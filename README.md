@@ -40,7 +40,7 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 | Input offset, one sigma, 30 samples | ≤ 4 mV | 2.05 mV | typical | schematic |
 | Test-current copy error | within ±5 % | -0.37 % | fast_cold | schematic |
 | Supply power | ≤ 0.4 mW | 0.357 mW | typical | schematic |
-| Start-up after the supply ramp | ≤ 10 us | 2.23 us | slow_cold, 100 ns ramp | schematic |
+| Start-up after the supply ramp | ≤ 10 us | 2.52 us | slow_cold, 100 ns ramp | schematic |
 | PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 32.7 dB | slow_hot | schematic |
 | Unity-gain frequency (stretch) | ≥ 50 MHz | 43.0 MHz, missed | slow_hot | schematic |
 | Model settling against transistors | within ±15 % | not built | | model |
