@@ -152,3 +152,64 @@ Second review
        The present design holds the swing within 0.12 mV at every corner and
        at the crossings (schematic), although its loop gain at 0.85 V is
        only 51.7 dB at slow_hot.
+
+Predictions against simulation
+------------------------------
+
+Findings 1 to 3 are covered by the rows of ``signoff run``, and
+``make sizing`` prints the hand predictions that they are checked against.
+The table sets the two side by side. The predictions come from the gm/ID
+tables with the bias scaled as a constant-gm bias would scale it; the
+simulations are the loop bench of ``signoff run signoff/invref.toml`` on the
+schematic, with the real bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - fp2, predicted (MHz)
+     - 100.9
+     - 99.8
+     - 93.0
+     - 104.4
+   * - UGF, predicted / simulated (MHz)
+     - 52.7 / 53.4
+     - 44.8 / 43.0
+     - 45.2 / 45.4
+     - 62.5 / 66.1
+   * - Phase margin, predicted / simulated (deg)
+     - 58.7 / 60.5
+     - 64.6 / 66.0
+     - 61.8 / 64.3
+     - 52.9 / 54.8
+   * - Loop gain at 0.65 V, predicted / simulated (dB)
+     - 61.1 / 60.6
+     - 58.3 / 57.9
+     - 60.8 / 60.2
+     - 63.2 / 62.6
+   * - Loop gain at 0.75 V, predicted / simulated (dB)
+     - 60.0 / 59.4
+     - 56.4 / 56.0
+     - 59.2 / 58.5
+     - 62.5 / 61.8
+   * - Loop gain at 0.85 V, predicted / simulated (dB)
+     - 58.4 / 57.7
+     - 52.0 / 51.7
+     - 56.5 / 55.7
+     - 61.4 / 60.6
+   * - Headroom, top / output / bottom (mV, 50 needed at the slow corners)
+     - 205 / 222 / 61
+     - 66 / 71 / -45
+     - 105 / 132 / 68
+     - 350 / 367 / 138
+
+Two targets of the plan are missed and stay open. The bottom of the input
+range at slow_hot is 45 mV short by the model's VDsat of the current-source
+unit, yet the loop gain at 0.65 V holds at 57.9 dB there (doc/notes,
+tail headroom). The loop gain at 0.85 V at slow_hot is 51.7 dB against the
+55 dB aimed at, while the settled swing and the follower error stay within
+a fraction of a millivolt.
