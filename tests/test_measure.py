@@ -73,15 +73,19 @@ def test_follower_error_signs(tmp_path):
     assert figures["swing_error_mv"] == pytest.approx(-4.0, abs=0.01)
 
 
-def test_step_missing_file(tmp_path):
+# missing and garbled waveforms
+
+@pytest.mark.parametrize("bench", ["step", "startup"])
+def test_missing_waveform(tmp_path, bench):
     with pytest.raises(measure.MeasureError, match="missing"):
-        measure.step_figures(str(tmp_path))
+        measure.BENCHES[bench](str(tmp_path))
 
 
-def test_step_garbled_file(tmp_path):
-    shutil.copy(CASES / "step_garbled.txt", tmp_path / "step.txt")
+@pytest.mark.parametrize("bench, case", [("step", "step_garbled.txt"), ("startup", "startup_truncated.txt")])
+def test_garbled_waveform(tmp_path, bench, case):
+    shutil.copy(CASES / case, tmp_path / f"{bench}.txt")
     with pytest.raises(measure.MeasureError):
-        measure.step_figures(str(tmp_path))
+        measure.BENCHES[bench](str(tmp_path))
 
 
 def test_step_cli_fails_on_garbled(tmp_path, capsys):
@@ -127,15 +131,4 @@ def test_late_start_known_answer(tmp_path):
 def test_never_entering_fails(tmp_path):
     startup_run(tmp_path, 100e-9, lambda t, ramp: 0.75 * t / t[-1])
     with pytest.raises(measure.MeasureError, match="still outside"):
-        measure.startup_figures(str(tmp_path))
-
-
-def test_startup_missing_file(tmp_path):
-    with pytest.raises(measure.MeasureError, match="missing"):
-        measure.startup_figures(str(tmp_path))
-
-
-def test_startup_truncated_run(tmp_path):
-    shutil.copy(CASES / "startup_truncated.txt", tmp_path / "startup.txt")
-    with pytest.raises(measure.MeasureError):
         measure.startup_figures(str(tmp_path))
