@@ -4,7 +4,7 @@ CONFIG := signoff/invref.toml
 BENCHES := loop step offset itest power psrr startup
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing test typical crossings plots results signoff clean
+.PHONY: all setup tables sizing test typical crossings testmode plots results signoff clean
 
 all: setup tables sizing
 
@@ -36,6 +36,12 @@ crossings:
 	        signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done | tee build/crossings.txt
+
+# entry into the vbn readout at the signed-off corners, outside CI
+testmode: setup
+	@for corner in typical slow_hot slow_cold fast_cold; do \
+	    signoff sim tools/crossings.toml testmode --corner $$corner || exit 1; \
+	done | tee build/testmode.txt
 
 # datasheet curves from the typical runs of the loop and step benches
 plots: setup

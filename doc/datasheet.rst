@@ -61,9 +61,10 @@ Test mode
      - shows vbn, the gate voltage of the current sources (0.32 to 0.43 V)
 
 Read vbn with a high-impedance meter, and wait about 2 us after TEST rises
-before reading. A meter capacitance of 10 pF that starts at 0 V shares its
-charge with vbn and pulls the bias down by 120 to 240 mV for 1 to 1.7 us
-(schematic simulation of the test path at the four corners).
+before reading. A meter of 10 MOhm and 10 pF that starts at 0 V shares its
+charge with vbn, which dips by 171 to 245 mV, and ATEST settles within 2 mV of
+vbn 0.91 to 1.33 us after the TEST edge (``make testmode`` at the four
+corners, schematic).
 
 Results
 -------

@@ -125,7 +125,19 @@ def startup_figures(folder):
     return {"ready_us": ready_time(time, output, end_of_ramp, STEP_BAND, 2e-6) * 1e6}
 
 
-BENCHES = {"step": step_figures, "startup": startup_figures}
+def testmode_figures(folder):
+    """Dip of vbn and settling of ATEST after TEST rises with SEL high at 1 us."""
+    time, (bias, readout) = read_wrdata(os.path.join(folder, "testmode.txt"), 2)
+    edge = 1e-6
+    before = value_at(time, bias, edge)
+    after = time >= edge
+    return {
+        "vbn_dip_mv": (before - float(bias[after].min())) * 1e3,
+        "readout_us": settling_time(time, readout, edge, float(time[-1]), STEP_BAND) * 1e6,
+    }
+
+
+BENCHES = {"step": step_figures, "startup": startup_figures, "testmode": testmode_figures}
 
 
 def main(argv=None):

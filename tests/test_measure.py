@@ -73,9 +73,23 @@ def test_follower_error_signs(tmp_path):
     assert figures["swing_error_mv"] == pytest.approx(-4.0, abs=0.01)
 
 
+# entry into the vbn readout
+
+def test_testmode_known_answer(tmp_path):
+    time = np.linspace(0.0, 11e-6, 11001)
+    after = np.clip(time - 1e-6, 0.0, None)
+    dip = np.interp(time, [0.0, 1e-6, 1.1e-6, 2e-6, 11e-6], [0.0, 0.0, 0.2, 0.0, 0.0])
+    bias = 0.4 - dip
+    readout = np.where(time < 1e-6, 0.0, 0.4 * (1 - np.exp(-after / 0.25e-6)))
+    write_wrdata(tmp_path / "testmode.txt", time, bias, readout)
+    figures = measure.testmode_figures(str(tmp_path))
+    assert figures["vbn_dip_mv"] == pytest.approx(200.0, abs=0.1)
+    assert figures["readout_us"] == pytest.approx(0.25 * math.log(0.4 / 2e-3), abs=0.01)
+
+
 # missing and garbled waveforms
 
-@pytest.mark.parametrize("bench", ["step", "startup"])
+@pytest.mark.parametrize("bench", ["step", "startup", "testmode"])
 def test_missing_waveform(tmp_path, bench):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.BENCHES[bench](str(tmp_path))

@@ -19,4 +19,4 @@ to L = 0.5 um with the same finger width. The gain at 0.75 V is now 55.8 dB at
 slow_hot (scaled bias) and 59.4 dB at typical, both schematic simulations. The
 price is C1 (about 1 pF from the sizing script), which lowers the loop UGF from
 58 to 53 MHz at typical. The gain at 0.85 V at slow_hot (51.5 dB) still misses
-the 55 dB target of the architecture.
+the 55 dB target in the budgets of the architecture.
