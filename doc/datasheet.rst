@@ -55,10 +55,10 @@ Test mode
      - open
    * - 1
      - 0
-     - sinks a tenth of the tail current (6 uA typical) with ATEST held at 0.6 V
+     - sinks a tenth of the tail current with ATEST held at 0.6 V
    * - 1
      - 1
-     - shows vbn, the gate voltage of the current sources (0.32 to 0.43 V)
+     - shows vbn, the gate voltage of the current sources (0.34 to 0.42 V at the four corners, ``make testmode``, schematic)
 
 Read vbn with a high-impedance meter, and wait about 2 us after TEST rises
 before reading. A meter of 10 MOhm and 10 pF that starts at 0 V shares its
