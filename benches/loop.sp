@@ -42,9 +42,9 @@ ac dec 50 1 10g
 
 * Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = iy/(1 - iy) written
 * out, since iy (the injected current taken by the output) is 1 at DC
-let tv = -v(out_v075)/v(fb_v075)
-let iy = i(vinj_i075)
-let loop = (tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy)
+define middlebrook(tv, iy) (tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy)
+
+let loop = middlebrook(-v(out_v075)/v(fb_v075), i(vinj_i075))
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
 meas ac crossing_hz when loop_db=0
@@ -54,12 +54,8 @@ let pm_deg = 180 + crossing_deg
 let gain_db = loop_db[0]
 wrdata loop.txt loop_db loop_deg
 
-let tv = -v(out_v065)/v(fb_v065)
-let iy = i(vinj_i065)
-let gain_low_db = db((tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy))[0]
-let tv = -v(out_v085)/v(fb_v085)
-let iy = i(vinj_i085)
-let gain_high_db = db((tv*iy + iy - 1)/(tv*(1 - iy) + 2 - iy))[0]
+let gain_low_db = db(middlebrook(-v(out_v065)/v(fb_v065), i(vinj_i065)))[0]
+let gain_high_db = db(middlebrook(-v(out_v085)/v(fb_v085), i(vinj_i085)))[0]
 
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
