@@ -1,31 +1,21 @@
 """The benches on ideal stand-in blocks with known answers, under plain ngspice."""
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from decks import ROOT, run_bench as run_deck
 from invref import measure
 
-ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests/cases/standin_blocks.spice"
+TOP = ROOT / "circuits/invref.spice"
 
 
-def run_bench(tmp_path, bench, params=""):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = (ROOT / f"benches/{bench}.sp").read_text()
-    include = f".param vdd=1.2 {params}\n.include {STANDIN}\n.include {ROOT / 'circuits/invref.spice'}"
-    deck = deck.replace(".include circuits/invref.spice", include)
-    (tmp_path / f"{bench}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+def run_bench(tmp_path, bench, params="", top=TOP):
+    result, figures = run_deck(tmp_path, bench, [STANDIN, top], params)
     output = result.stdout + result.stderr
     assert result.returncode == 0 and "Error" not in output and "failed" not in output, output
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return figures
 
 
 def test_offset_bench(tmp_path):
@@ -53,18 +43,12 @@ def test_itest_bench(tmp_path):
 
 
 def test_itest_bench_sees_swapped_enables(tmp_path):
-    top = (ROOT / "circuits/invref.spice").read_text()
+    top = TOP.read_text()
     swapped = top.replace("atest en_i en_ib en_v en_vb invref_tmux", "atest en_v en_vb en_i en_ib invref_tmux")
     assert swapped != top
     (tmp_path / "swapped.spice").write_text(swapped)
-    deck = (ROOT / "benches/itest.sp").read_text().replace(
-        ".include circuits/invref.spice",
-        f".param vdd=1.2\n.include {STANDIN}\n.include {tmp_path / 'swapped.spice'}")
-    (tmp_path / "itest.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "itest.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert abs(float(figures["top_copy_pct"])) > 1 or abs(float(figures["vbn_readout_mv"])) > 3
+    figures = run_bench(tmp_path, "itest", top=tmp_path / "swapped.spice")
+    assert abs(figures["top_copy_pct"]) > 1 or abs(figures["vbn_readout_mv"]) > 3
 
 
 def test_step_bench(tmp_path):

@@ -1,25 +1,13 @@
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from decks import ROOT, run_bench
+
 KNOWN = ROOT / "tests/cases/two_pole_buffer.spice"
 
 
 def run_loop_bench(tmp_path, buffer):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = (ROOT / "benches/loop.sp").read_text()
-    deck = deck.replace(".include circuits/invref.spice", f".param vdd=1.2\n.include {buffer}")
-    (tmp_path / "loop.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, {name: float(value) for name, value in figures.items()}
+    return run_bench(tmp_path, "loop", [buffer])
 
 
 def two_pole_loop(frequency):

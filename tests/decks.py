@@ -1,0 +1,28 @@
+"""Run a bench under plain ngspice, with stand-ins in place of the kit's circuits."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_bench(folder, bench, includes, params=""):
+    """Run benches/BENCH.sp in folder with `includes` for circuits/invref.spice.
+
+    Returns ngspice's output and the figures it printed as "name = number".
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = [f".param vdd=1.2 {params}"] + [f".include {path}" for path in includes]
+    deck = (ROOT / f"benches/{bench}.sp").read_text()
+    deck = deck.replace(".include circuits/invref.spice", "\n".join(lines))
+    (Path(folder) / f"{bench}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    figures = {name: float(value)
+               for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return result, figures
