@@ -5,26 +5,27 @@
 * input pair
 * Short L keeps Cgs small against the 5 kOhm source of VIN. The bias reference
 * runs at this density and length, so gm1 follows 1/RB.
-xm1 d3 inn tail vss sg13_lv_nmos w=9.6u l=1u ng=4 ; 30 uA, gm/ID 12.2, gm1 366 uS
-xm2 x1 inp tail vss sg13_lv_nmos w=9.6u l=1u ng=4
+xm1 d3 inn tail vss sg13_lv_nmos w=12u l=1u ng=4 ; 30 uA, gm/ID 13.2, gm1 400 uS
+xm2 x1 inp tail vss sg13_lv_nmos w=12u l=1u ng=4
 
 * mirror load in its own n-well on vdd1
-xm3 d3 d3 vdd1 vdd1 sg13_lv_pmos w=54u l=0.5u ng=6 ; finger of M6, 6 against 40 for 30 against 200 uA, L 0.5 for gain
+xm3 d3 d3 vdd1 vdd1 sg13_lv_pmos w=54u l=0.5u ng=6 ; finger width of M6, L 0.5 for gain
 xm4 x1 d3 vdd1 vdd1 sg13_lv_pmos w=54u l=0.5u ng=6
 
 * current sources, 2 uA unit w=2u l=5u
 xm8 ibias ibias vss vss sg13_lv_nmos w=10u l=5u ng=5 ; 5 units take the 10 uA bias
 xm5 tail ibias vss vss sg13_lv_nmos w=60u l=5u ng=30 ; 30 units, 60 uA tail
-xm7 out ibias vss vss sg13_lv_nmos w=200u l=5u ng=100 ; 100 units, 200 uA second stage
+xm7 out ibias vss vss sg13_lv_nmos w=220u l=5u ng=110 ; 110 units, 220 uA second stage
 
 * second stage
 * M6 is wider than gm/ID 15 needs. Its lower VSG lifts x1, which gives M2 the
-* VDS that the DC gain at 1.08 V and 105 C depends on.
-xm6 out x1 vdd vdd sg13_lv_pmos w=360u l=0.4u ng=40 ; gm/ID 19, gm6 3.8 mS
+* VDS that the DC gain at 1.08 V and 105 C depends on. L = 0.3 um keeps its
+* gate, most of C1, small for the phase margin at fast_cold.
+xm6 out x1 vdd vdd sg13_lv_pmos w=576u l=0.3u ng=64 ; gm/ID 22, gm6 4.8 mS
 
 * compensation, bottom plate (MINUS) of Cc on xz
-xrz x1 xz vss rppd w=1u l=2.92u b=0 ; 820 ohm, Rz*gm6 at 0.97 of its window top at slow_hot, where it comes nearest
-xcc out xz cap_cmim w=23.04u l=23.04u ; 0.8 pF
+xrz x1 xz vss rppd w=1u l=2.23u b=0 ; 646 ohm, Rz*gm6 at 0.97 of its window top at slow_hot, where it comes nearest
+xcc out xz cap_cmim w=22.65u l=22.65u ; 0.77 pF
 
 * estimated wire loads, 2 fF per 10 um of route
 cw_x1 x1 vss 6f
@@ -33,6 +34,6 @@ cw_tail tail vss 4f
 cw_d3 d3 vss 4f
 cw_xz xz vss 2f
 * estimated Cc bottom plate, 10 % of Cc
-cw_plate xz vss 80f
+cw_plate xz vss 77f
 
 .ends invref_ota

@@ -21,13 +21,13 @@ TABLES = ROOT / "build" / "gmid"
 
 def test_copy_is_one_tenth_of_tail_in_units():
     counts = sizing.unit_counts()
-    assert counts == {"m8": 5, "m5": 30, "m7": 100, "copy": 3}
+    assert counts == {"m8": 5, "m5": 30, "m7": 110, "copy": 3}
     assert counts["copy"] * 10 == counts["m5"]
 
 
 def test_unit_currents_follow_ibias():
     currents = sizing.unit_currents_ua()
-    assert currents == pytest.approx({"m8": 10.0, "m5": 60.0, "m7": 200.0, "copy": 6.0})
+    assert currents == pytest.approx({"m8": 10.0, "m5": 60.0, "m7": 220.0, "copy": 6.0})
     assert sizing.unit_currents_ua(ibias_ua=12.0)["copy"] == pytest.approx(7.2)
 
 
@@ -193,20 +193,20 @@ def test_built_tables_have_the_axes():
 
 def test_pair_point_is_moderate_inversion():
     nmos = built_tables()["nmos", "typical"]
-    efficiency = nmos.lookup("gm_id", 1.0, 0.4, 0.3, id_w=30e-6 / 9.6e-6)
+    efficiency = nmos.lookup("gm_id", 1.0, 0.4, 0.3, id_w=30e-6 / (sizing.PAIR_W_UM * 1e-6))
     assert 10 < efficiency < 15
 
 
 def test_constant_gm_bias_scale():
     tables = built_tables()
     typical = tables["nmos", "typical"]
-    density = 30e-6 / 9.6e-6
+    density = 30e-6 / (sizing.PAIR_W_UM * 1e-6)
     gm_typical = 30e-6 * typical.lookup("gm_id", 1.0, 0.4, 0.3, id_w=density)
     for corner, (condition, _, sheet, _) in sizing.CORNERS.items():
         scale = sizing.current_scale(tables, corner)
         table = tables["nmos", condition]
         current = 30e-6 * scale
-        gm = current * table.lookup("gm_id", 1.0, 0.4, 0.3, id_w=current / 9.6e-6)
+        gm = current * table.lookup("gm_id", 1.0, 0.4, 0.3, id_w=current / (sizing.PAIR_W_UM * 1e-6))
         rb = sheet * (1 + 170e-6 * (sizing.TEMPERATURE[corner] - 27))
         assert gm * rb == pytest.approx(gm_typical * 260.0, rel=1e-3)
     assert sizing.current_scale(tables, "slow_hot") > 1.1

@@ -32,17 +32,18 @@ UNIT_W_UM, UNIT_L_UM, UNIT_UA = 2.0, 5.0, 2.0
 IBIAS_UA = 10.0
 
 # input pair, fixed by the interface
-PAIR_W_UM, PAIR_L_UM, PAIR_FINGERS = 9.6, 1.0, 4
+PAIR_W_UM, PAIR_L_UM, PAIR_FINGERS = 12.0, 1.0, 4
 
 # design choices
 # M6 runs wider than a gm/ID of 15 would need, because its lower VSG lifts x1 and
-# gives M2 the VDS that the gain at 1.08 V needs.
-DRIVER_L_UM = 0.4
+# gives M2 the VDS that the gain at 1.08 V needs. L = 0.3 um keeps its gate, the
+# bulk of C1, small enough for the second pole at fast_cold.
+DRIVER_L_UM = 0.3
 MIRROR_L_UM = 0.5
-M6_GM_ID = 19.0
-MIRROR_FINGERS, DRIVER_FINGERS = 6, 40   # 30 uA against 200 uA, same finger width
+M6_GM_ID = 22.0
+MIRROR_FINGERS, DRIVER_FINGERS = 6, 64   # same finger width in the mirror and the driver
 FINGER_STEP_UM = 0.5
-CC_F = 0.8e-12
+CC_F = 0.773e-12
 RZ_W_UM = 1.0
 RZ_WINDOW_FRACTION = 0.97   # Rz*gm6 against the top of its window, at the corner nearest it
 SOURCE_OHM = 5e3
@@ -56,7 +57,7 @@ HEADROOM_MARGIN = 0.05
 
 def unit_counts():
     """Fingers of the NMOS unit in each current source."""
-    return {"m8": 5, "m5": 30, "m7": 100, "copy": 3}
+    return {"m8": 5, "m5": 30, "m7": 110, "copy": 3}
 
 
 def unit_currents_ua(counts=None, ibias_ua=IBIAS_UA):
@@ -144,7 +145,7 @@ class Sizes:
 def pick_sizes(tables):
     pmos = tables["pmos", "typical"]
     density = pmos.lookup("id_w", DRIVER_L_UM, 0.45, gm_id=M6_GM_ID)
-    driver_w = 200e-6 / density * 1e6
+    driver_w = unit_currents_ua()["m7"] * 1e-6 / density * 1e6
     finger = FINGER_STEP_UM * round(driver_w / DRIVER_FINGERS / FINGER_STEP_UM)
     cc_side = round(cmim_side_um(CC_F), 2)
 
