@@ -1,10 +1,10 @@
 * invref_bias: constant-gm beta multiplier with start-up, sources ibias into the OTA's M8
 
-.subckt invref_bias vdd vss ibias
+.subckt invref_bias vdd vss ibias vrep
 
 * multiplier core, K = 8
-xm1 vn vn vss vss sg13_lv_nmos w=1.6u l=1u ng=1 ; 5 uA at the current density and length of the OTA pair, so gm1 tracks 1/RB
-xm2 nd vn ns vss sg13_lv_nmos w=12.8u l=1u ng=8 ; K = 8 fingers of the xm1 finger, a 3x3 array around xm1
+xm1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA at the current density and length of the OTA pair, so gm1 tracks 1/RB
+xm2 nd vn ns vss sg13_lv_nmos w=16u l=1u ng=8 ; K = 8 fingers of the xm1 finger, a 3x3 array around xm1
 
 * nmos cascodes
 * Without them the DIBL of xm2 at L = 1 um moves ibias by 36 %/V of supply.
@@ -12,15 +12,23 @@ xm1c vc vc vn vss sg13_lv_nmos w=25.6u l=1u ng=16 ; deep weak inversion keeps vc
 xm2c vp vc nd vss sg13_lv_nmos w=6.4u l=1u ng=4 ; 4x narrower than xm1c, so xm2c gets the spare VDS when hot
 
 * RB, four pieces in series
-xrb1 ns r1 vss rppd w=1u l=20u b=0 ; about 20.8 kOhm in all, sets 5 uA at typical
-xrb2 r1 r2 vss rppd w=1u l=20u b=0
-xrb3 r2 r3 vss rppd w=1u l=20u b=0
-xrb4 r3 vss vss rppd w=1u l=20u b=0
+xrb1 ns r1 vss rppd w=1u l=18.5u b=0 ; about 19.4 kOhm in all, sets 5 uA at typical
+xrb2 r1 r2 vss rppd w=1u l=18.5u b=0
+xrb3 r2 r3 vss rppd w=1u l=18.5u b=0
+xrb4 r3 vss vss rppd w=1u l=18.5u b=0
 
 * pmos mirror and output
 xm3 vc vp vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ; long L for mirror accuracy, W/L = 8 lifts vp for the cascode headroom when hot
 xm4 vp vp vdd vdd sg13_lv_pmos w=32u l=4u ng=16
 xm5 ibias vp vdd vdd sg13_lv_pmos w=64u l=4u ng=32 ; twice xm4, 10 uA into M8
+
+* vbn replica for the test readout
+* Two units of the M5/M7/M8 array at 2 uA each, the density of M8, so vrep sits
+* at vbn and a meter on ATEST loads only this leg. At 4 uA the 10 MOhm meter
+* moves vrep by about 1 mV. The leg keeps the 2 um finger of xm5: with 3.2 um
+* fingers vrep sat 3.5 mV low at typical.
+xm9 vrep vp vdd vdd sg13_lv_pmos w=25.6u l=4u ng=13 ; 4 uA, 0.4 of xm5
+xm10 vrep vrep vss vss sg13_lv_nmos w=4u l=5u ng=2 ; two units, diode
 
 * start-up
 xm6 x vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
@@ -33,5 +41,6 @@ cw_vp vp vss 8f
 cw_vc vc vss 4f
 cw_nd nd vss 2f
 cw_x x vss 2f
+cw_vrep vrep vss 4f
 
 .ends invref_bias
