@@ -8,11 +8,12 @@ vref ref 0 0.75
 
 * leaf blocks wired as the top level wires them, tail read at vdd1
 rsource_leaf ref vin_leaf 5k
-xbias vdd 0 vbn invref_bias
+xbias vdd 0 vbn_source vrep invref_bias
+vbias vbn_source vbn 0
 xota vin_leaf out_leaf out_leaf vdd vdd1 0 vbn invref_ota
 vmirror vdd vdd1 0
 xitest vdd 0 vbn out_leaf drain invref_itest
-xtmux vdd 0 drain vbn atest_leaf en_i en_ib en_v en_vb invref_tmux
+xtmux vdd 0 drain vrep atest_leaf en_i en_ib en_v en_vb invref_tmux
 xtctl vdd 0 test_leaf sel_leaf en_i en_ib en_v en_vb invref_tctl
 cload_leaf out_leaf 0 2p
 rtest_leaf high test_leaf 10k
@@ -43,8 +44,12 @@ let sink_copy = -i(vforce_copy)
 let copy_error_pct = (sink_leaf/(i(vmirror)/10) - 1)*100
 let top_copy_pct = (sink_copy/sink_leaf - 1)*100
 let vbn_readout_mv = (v(atest_vbn) - v(xvbn.vbn))*1e3
+let ibias_ua = i(vbias)*1e6
+let tail_ua = i(vmirror)*1e6
 echo "copy_error_pct = $&copy_error_pct"
 echo "top_copy_pct = $&top_copy_pct"
 echo "vbn_readout_mv = $&vbn_readout_mv"
+echo "ibias_ua = $&ibias_ua"
+echo "tail_ua = $&tail_ua"
 .endc
 .end

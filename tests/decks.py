@@ -18,8 +18,13 @@ def run_bench(folder, bench, includes, params=""):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     lines = [f".param vdd=1.2 {params}"] + [f".include {path}" for path in includes]
+    # the first include of a circuit takes the stand-ins, the others go
     deck = (ROOT / f"benches/{bench}.sp").read_text()
-    deck = deck.replace(".include circuits/invref.spice", "\n".join(lines))
+    circuits = re.compile(r"^\.include circuits/\S+\.spice\n", re.M)
+    first = circuits.search(deck)
+    if first is None:
+        pytest.fail(f"benches/{bench}.sp includes no circuit")
+    deck = deck[:first.start()] + "\n".join(lines) + "\n" + circuits.sub("", deck[first.start():])
     (Path(folder) / f"{bench}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=300)

@@ -29,17 +29,19 @@ def test_psrr_bench(tmp_path):
 
 
 def test_power_bench(tmp_path):
-    # 10 uA bias, 60 uA tail and 100 uA in 12 kOhm, all from 1.2 V
-    assert run_bench(tmp_path, "power")["power_mw"] == pytest.approx(1.2 * 170e-6 * 1e3, rel=1e-3)
+    # 10 uA bias, 10 uA replica, 60 uA tail and 100 uA in 12 kOhm, all from 1.2 V
+    assert run_bench(tmp_path, "power")["power_mw"] == pytest.approx(1.2 * 180e-6 * 1e3, rel=1e-3)
 
 
 def test_itest_bench(tmp_path):
     figures = run_bench(tmp_path, "itest")
     assert figures["copy_error_pct"] == pytest.approx(2.0, abs=0.01)
     assert figures["top_copy_pct"] == pytest.approx(0.0, abs=0.01)
-    # vbn has 40 kOhm behind it, the gate 100 kOhm, the meter 10 MOhm
-    vbn = 10e-6 / (1 / 40e3 + 1 / 10.1e6)
-    assert figures["vbn_readout_mv"] == pytest.approx(-vbn * 100e3 / 10.1e6 * 1e3, abs=0.01)
+    # the replica has 40 kOhm behind it, the gate 100 kOhm, the meter 10 MOhm,
+    # and vbn itself carries no meter
+    replica = 10e-6 / (1 / 40e3 + 1 / 10.1e6)
+    readout = replica * 10e6 / 10.1e6 - 0.4
+    assert figures["vbn_readout_mv"] == pytest.approx(readout * 1e3, abs=0.01)
 
 
 def test_itest_bench_sees_swapped_enables(tmp_path):

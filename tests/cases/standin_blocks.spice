@@ -1,9 +1,12 @@
 * Ideal stand-ins for the leaf blocks, with known answers for the benches:
 * vbn 0.4 V from 10 uA into 40 kOhm, tail 60 uA at vdd1, 100 uA more from vdd,
 * a follower with +1 mV of offset and 1 % of vdd high-passed at 159 kHz,
-* a copy of 6.12 uA (tail/10 + 2 %), and 100 kOhm in the vbn gate.
-.subckt invref_bias vdd vss ibias
+* a copy of 6.12 uA (tail/10 + 2 %), and 100 kOhm in the vbn gate. The vbn
+* replica is 10 uA into 40 kOhm as well.
+.subckt invref_bias vdd vss ibias vrep
 ibias vdd ibias 10u
+ireplica vdd vrep 10u
+rreplica vrep vss 40k
 .ends invref_bias
 
 .subckt invref_ota inp inn out vdd vdd1 vss ibias
