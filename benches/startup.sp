@@ -14,7 +14,6 @@ ratest atest 0 100meg
 cpin atest 0 1p
 
 .csparam stop_time = {vdd_ramp + 20u}
-.csparam quiet_from = {vdd_ramp + 19u}
 
 * The live check compares the end of the ramp run with an operating point of
 * the same circuit, so a bias that never started fails even though VOUT sits
@@ -26,9 +25,14 @@ let supply_op = i(vsupply)
 set supply_op_text = $&supply_op
 tran 2n $&stop_time 0 10n uic
 wrdata startup.txt v(vdd) v(vout)
-meas tran supply_end avg i(vsupply) from=$&quiet_from to=$&stop_time
-meas tran vout_end find v(vout) at=$&stop_time
-meas tran vin_end find v(vin) at=$&stop_time
+
+* the last microsecond of the run, wherever the run ended
+let last = length(time) - 1
+let end_time = time[last]
+let quiet_from = end_time - 1u
+meas tran supply_end avg i(vsupply) from=$&quiet_from to=$&end_time
+let vout_end = v(vout)[last]
+let vin_end = v(vin)[last]
 let live_error_mv = (vout_end - vin_end)*1e3
 let live_current_pct = (supply_end/$supply_op_text - 1)*100
 echo "live_error_mv = $&live_error_mv"
