@@ -1,10 +1,13 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/invref.toml
-BENCHES := loop step offset itest power psrr startup
+BENCHES := loop step offset itest power psrr startup testmode
+CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing test typical crossings testmode plots results signoff clean
+.PHONY: all setup tables sizing test typical crossings ramps mismatch kit_rules plots results signoff clean layout layout-plot
 
 all: setup tables sizing
 
@@ -28,20 +31,37 @@ typical: setup
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 
 # corners the ranges allow besides the signed-off four, outside CI
-CROSSINGS := slow_cold_bcs fast_low_hot typical_high_hot slow_high_cold fast_low_cold
+CROSSINGS := slow_cold_bcs fast_low_hot typical_high_hot slow_high_cold fast_low_cold \
+    hot_low_tt_bcs hot_low_ss_bcs hot_low_ff_bcs
 crossings:
 	@mkdir -p build
 	@for corner in $(CROSSINGS); do \
-	    for bench in loop step startup itest psrr; do \
+	    for bench in loop step startup itest psrr testmode; do \
 	        signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done | tee build/crossings.txt
 
-# entry into the vbn readout at the signed-off corners, outside CI
-testmode: setup
-	@for corner in typical slow_hot slow_cold fast_cold; do \
-	    signoff sim tools/crossings.toml testmode --corner $$corner || exit 1; \
-	done | tee build/testmode.txt
+# supply ramps besides the two of the start-up rows, outside CI
+RAMPS := 1u,5u,20u
+ramps: setup
+	@mkdir -p build
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) startup --corner $$corner --at vdd_ramp=$(RAMPS) || exit 1; \
+	done | tee build/ramps.txt
+
+# 30 fixed-seed mismatch samples at typical, outside CI
+MISMATCH_BENCHES := loop itest power
+mismatch: setup
+	@mkdir -p build
+	@for bench in $(MISMATCH_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner typical --samples 30 || exit 1; \
+	done | tee build/mismatch.txt
+	$(PYTHON) tools/mismatch.py $(foreach bench,$(MISMATCH_BENCHES),build/signoff/invref.sim.$(bench)/spec/$(bench)) \
+	    | tee -a build/mismatch.txt
+
+# our own LU.b and wide-metal spacing check on the built core
+kit_rules: layout
+	$(PYTHON) tools/kit_rules.py build/layout/invref_ota.gds
 
 # datasheet curves from the typical runs of the loop and step benches
 plots: setup
@@ -57,6 +77,20 @@ signoff:
 results: setup
 	$(PYTHON) tools/datasheet.py build/signoff/invref/spec/values.csv doc/results.rst \
 	    --run "signoff run $(CONFIG)" --config signoff/invref.limits.toml $(CONFIG)
+
+# core layout: Magic places and wires the kit's generators, then the rppd
+# cells get the EXTBlock layer that Magic does not write
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/invref_ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/invref_ota.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/invref_ota.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) tools/rppd_extblock.py build/layout/invref_ota.gds
+
+layout-plot: layout
+	$(PYTHON) tools/layout_plot.py build/layout/invref_ota.gds doc/plots/invref_ota_layout.png
 
 clean:
 	rm -rf build

@@ -27,13 +27,4 @@ xm6 out x1 vdd vdd sg13_lv_pmos w=576u l=0.3u ng=64 ; gm/ID 22, gm6 4.8 mS
 xrz x1 xz vss rppd w=1u l=2.23u b=0 ; 646 ohm, Rz*gm6 at 0.97 of its window top at slow_hot, where it comes nearest
 xcc out xz cap_cmim w=22.65u l=22.65u ; 0.77 pF
 
-* estimated wire loads, 2 fF per 10 um of route
-cw_x1 x1 vss 6f
-cw_out out vss 10f
-cw_tail tail vss 4f
-cw_d3 d3 vss 4f
-cw_xz xz vss 2f
-* estimated Cc bottom plate, 10 % of Cc
-cw_plate xz vss 77f
-
 .ends invref_ota
