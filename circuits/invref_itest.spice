@@ -8,8 +8,9 @@ xm9 source bias vss vss sg13_lv_nmos w=6u l=5u ng=3
 * gate filters
 * The copy's drain jumps from 0 to 0.6 V when TEST rises, and the channel
 * charge of the copy and the cascode moves with it. Each gate takes that charge
-* from a local 0.9 pF and recovers through 100 kOhm over about 90 ns, so neither
-* vbn nor VFB sees a step (3 mV on VOUT without them, ATEST forced at typical).
+* from a local MOS capacitor (about 1.5 pF) and recovers through 100 kOhm in
+* 150 to 210 ns, so neither vbn nor VFB sees a step (3 mV on VOUT without them,
+* ATEST forced at typical).
 xrb ibias bias vss rhigh w=0.5u l=36u b=0
 xcb vss bias vss vss sg13_lv_nmos w=10u l=10u ng=1 ; gate capacitor
 xrs sense gate vss rhigh w=0.5u l=36u b=0

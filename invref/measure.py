@@ -126,14 +126,17 @@ def startup_figures(folder):
 
 
 def testmode_figures(folder):
-    """Dip of vbn and settling of ATEST after TEST rises with SEL high at 1 us."""
+    """Dip of vbn and settling of ATEST while TEST is high with SEL high, from 1 to 6 us."""
     time, (bias, readout) = read_wrdata(os.path.join(folder, "testmode.txt"), 2)
-    edge = 1e-6
-    before = value_at(time, bias, edge)
-    after = time >= edge
+    # the final value is taken 10 ns before TEST falls
+    entry, leave = 1e-6, 5.99e-6
+    if time[-1] < leave:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before TEST falls at {leave:g} s")
+    before = value_at(time, bias, entry)
+    after = time >= entry
     return {
         "vbn_dip_mv": (before - float(bias[after].min())) * 1e3,
-        "readout_us": settling_time(time, readout, edge, float(time[-1]), STEP_BAND) * 1e6,
+        "readout_us": settling_time(time, readout, entry, leave, STEP_BAND) * 1e6,
     }
 
 

@@ -81,10 +81,19 @@ def test_testmode_known_answer(tmp_path):
     dip = np.interp(time, [0.0, 1e-6, 1.1e-6, 2e-6, 11e-6], [0.0, 0.0, 0.2, 0.0, 0.0])
     bias = 0.4 - dip
     readout = np.where(time < 1e-6, 0.0, 0.4 * (1 - np.exp(-after / 0.25e-6)))
+    # TEST falls at 6 us and the readout goes open
+    readout = np.where(time < 6e-6, readout, 0.0)
     write_wrdata(tmp_path / "testmode.txt", time, bias, readout)
     figures = measure.testmode_figures(str(tmp_path))
     assert figures["vbn_dip_mv"] == pytest.approx(200.0, abs=0.1)
     assert figures["readout_us"] == pytest.approx(0.25 * math.log(0.4 / 2e-3), abs=0.01)
+
+
+def test_testmode_run_too_short(tmp_path):
+    time = np.linspace(0.0, 5e-6, 501)
+    write_wrdata(tmp_path / "testmode.txt", time, np.full_like(time, 0.4), np.full_like(time, 0.4))
+    with pytest.raises(measure.MeasureError, match="before TEST falls"):
+        measure.testmode_figures(str(tmp_path))
 
 
 # missing and garbled waveforms
