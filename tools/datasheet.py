@@ -9,10 +9,20 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
 def rows_of(config_paths):
     rows = []
+    drawn = []
     for path in config_paths:
         with open(path, "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    return rows
+            config = tomllib.load(handle)
+        rows += config.get("spec", [])
+        drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return rows, drawn
+
+
+def source_text(netlists, drawn):
+    """signoff calls a run "schematic" while any block is one, so name the drawn blocks."""
+    if netlists == {"schematic"} and drawn:
+        return f"extracted {', '.join(drawn)}, other blocks schematic"
+    return ", ".join(sorted(netlists))
 
 
 def limit_text(row):
@@ -52,7 +62,8 @@ def main():
         "     - Limit",
         "     - Unit",
     ] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
-    for row in rows_of(args.config):
+    rows, drawn = rows_of(args.config)
+    for row in rows:
         name = row["name"]
         if name not in values:
             continue
@@ -65,7 +76,7 @@ def main():
                 lines.append(f"     - {found[0]:.4g}")
             else:
                 lines.append(f"     - {min(found):.4g} to {max(found):.4g}")
-        lines.append(f"     - {', '.join(sorted(netlists[name]))}")
+        lines.append(f"     - {source_text(netlists[name], drawn)}")
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
