@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of invref was reviewed before any circuit was drawn, and again later
-from the plan and the specification alone. Each finding below is a failing case
+from the plan and the specification alone. The first whole circuit and the
+change to its test path were reviewed after that. Each finding below is a failing case
 that the reviews worked by hand. The table keeps, for each one, how severe it
 is, what we changed, and the test or run that covers it today. Rows marked
 *pending* are on the pending list that CI prints (signoff/pending).
@@ -152,6 +153,119 @@ Second review
        The present design holds the swing within 0.12 mV at every corner and
        at the crossings (schematic), although its loop gain at 0.85 V is
        only 51.7 dB at slow_hot.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed from its netlists, benches and
+waveforms, with single-corner schematic runs on the project's benches and on
+added test-mode, charge-kick and parasitic cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - TEST rising with SEL high while the buffer drives its load: a 10 MOhm
+       meter with 10 pF on ATEST shares charge with vbn (about 10 pF of M5,
+       M7 and M8 gates). vbn dips 184 mV and VOUT jumps +68 mV at typical,
+       +256 mV at slow_cold with 100 pF. A tester still forcing 0.6 V when
+       SEL rises drives vbn up 127 mV and the supply to 840 uA.
+     - high
+     - ATEST reads a replica of vbn, one more leg of the bias mirror into
+       two units of the current-source array at the density of M8. The
+       change was reviewed once more from the plan and the circuit
+       (next section), and the gates of the copy and its cascode got filters
+       against a kick that the new bench found with SEL low.
+     - Rows ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
+       ``testmode_vout_sel_rise`` (VOUT within 2 mV through entry and exit
+       with a 10 pF or 100 pF meter or ATEST forced, and as SEL rises under
+       the tester) at every corner, testmode bench. Row ``vbn_readout``
+       reads ATEST against vbn through the replica.
+   * - 10
+     - DC loop gain at 1.08 V, 105 C with low passives, a crossing not run
+       before: 55.0 to 55.1 dB at 0.75 V and 50.2 to 50.6 dB at 0.85 V.
+     - high
+     - M6 wider and shorter (576/0.3 um), so its lower VSG lifts x1 and M2
+       gains VDS, the pair and the bias reference wider at the same length,
+       110 sink units. Longer devices cost more phase margin than they gave
+       in gain (doc/notes, gain with low passives).
+     - ``make crossings`` runs the three cases (hot_low_tt_bcs,
+       hot_low_ss_bcs, hot_low_ff_bcs); ``dc_gain`` row at every corner;
+       ``gain_low`` is now a binding row of our own. ``gain_high`` stays a
+       stretch row and is listed.
+   * - 11
+     - Estimated layout parasitics against the thinnest margins bring the
+       slow_hot UGF to 41.4 MHz and the fast_cold phase margin to 53.3 deg.
+       The x1-to-out coupling adds straight to Cc.
+     - medium
+     - Re-centred before drawing (part of the fix of finding 10, with Cc at
+       0.77 pF). The floorplan keeps x1 away from out and the top plate of
+       Cc.
+     - ``ugf`` and ``phase_margin`` rows at every corner on the extracted
+       core (signoff/invref.toml), and the ``phase_margin`` row of the
+       core's own configuration (signoff/invref_ota.toml).
+   * - 12
+     - The start-up bench measured at a fixed stop time and errored out for
+       ramps other than 100 ns and 50 us.
+     - low
+     - The bench measures over the last microsecond of its own run.
+     - ``make ramps`` runs 1, 5 and 20 us ramps at the four corners.
+
+Review of the test-path change
+------------------------------
+
+The replica readout and the gate filters of the copy (finding 9) were read
+once more from the specification, the changed plan and the circuits alone,
+and worked through test-mode sequences, meter and tester cases, corners and
+crossings in schematic simulation. VOUT stayed within 0.05 mV of rest in
+every sequence run (TEST entry and exit in both SEL settings, SEL changing
+either way under TEST, a tester at 0 V, 0.6 V or VDD, a tester starting at
+0 V), the copy settled to 1 % within 0.6 us of entry, and the bias started
+within 2.8 us at both ramps. Three findings remain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - With a 10 MOhm meter of 100 pF that starts at 0 V, only the replica
+       leg (4 uA at typical, 2.7 uA at slow_cold) recharges ATEST, so the
+       readout is within 3 mV of vbn only 18 to 24 us after TEST rises
+       (1.6 to 2.4 us with 10 pF). A reading taken a few microseconds after
+       entry is hundreds of millivolts off.
+     - medium
+     - No circuit change, since the power row leaves 8 uW at typical. The
+       datasheet gives the tester a dwell of 30 us with a 100 pF meter and
+       3 us with 10 pF.
+     - Datasheet, test modes. The testmode bench prints ``readout_us``
+       (ATEST within 2 mV of its final value, 10 pF meter) at every corner.
+   * - 14
+     - Mismatch of the replica (two units) against M8 (five units) spreads
+       ATEST - vbn with a sigma of 1.1 mV about a mean of -0.84 mV at
+       typical, so about 2 % of parts fall outside 3 mV.
+     - low
+     - The ``vbn_readout`` row holds the nominal circuit, as the other
+       corner rows do, and the datasheet gives the spread.
+     - ``make mismatch`` (30 samples at typical, itest bench).
+   * - 15
+     - The gate filters of the copy recover with a time constant of 150 to
+       210 ns, not the 90 ns that the first comment gave, because the MOS
+       capacitor is nearer 1.5 pF than 0.9 pF.
+     - low
+     - Comment and note corrected. The copy still settles to 1 % within
+       0.6 us.
+     - Documentation only.
 
 Predictions against simulation
 ------------------------------
