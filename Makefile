@@ -27,23 +27,26 @@ test: setup tables
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner, one bench after another
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 
-# corners the ranges allow besides the signed-off four, outside CI
+# corners the ranges allow besides the signed-off four, outside CI; one
+# corner a job, so make -j runs them side by side
 CROSSINGS := slow_cold_bcs fast_low_hot typical_high_hot slow_high_cold fast_low_cold \
     hot_low_tt_bcs hot_low_ss_bcs hot_low_ff_bcs
-crossings:
-	@mkdir -p build
-	@for corner in $(CROSSINGS); do \
-	    for bench in loop step startup itest psrr testmode; do \
-	        signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; \
-	    done; \
-	done | tee build/crossings.txt
+CROSSING_BENCHES := loop step startup itest psrr testmode
+crossings: $(CROSSINGS:%=crossing-%)
+	cat $(CROSSINGS:%=build/crossings/%.txt) > build/crossings.txt
+
+crossing-%: layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    signoff sim tools/crossings.toml $$bench --corner $* --out build/crossings/$*/$$bench || exit 1; \
+	done > build/crossings/$*.txt
 
 # supply ramps besides the two of the start-up rows, outside CI
 RAMPS := 1u,5u,20u
-ramps: setup
+ramps: setup layout
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) startup --corner $$corner --at vdd_ramp=$(RAMPS) || exit 1; \
@@ -51,7 +54,7 @@ ramps: setup
 
 # 30 fixed-seed mismatch samples at typical, outside CI
 MISMATCH_BENCHES := loop itest power
-mismatch: setup
+mismatch: setup layout
 	@mkdir -p build
 	@for bench in $(MISMATCH_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner typical --samples 30 || exit 1; \
@@ -64,14 +67,15 @@ kit_rules: layout
 	$(PYTHON) tools/kit_rules.py build/layout/invref_ota.gds
 
 # datasheet curves from the typical runs of the loop and step benches
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) loop --corner typical
 	signoff sim $(CONFIG) step --corner typical
 	$(PYTHON) tools/plots.py build/signoff/invref.sim.loop/spec/loop/typical \
 	    build/signoff/invref.sim.step/spec/step/typical doc/plots
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/invref_ota.toml
 
 # datasheet table from the last signoff run
 results: setup

@@ -9,9 +9,12 @@ multiplier. The bias resistor and the Miller zero resistor are the same rppd,
 so gm, bandwidth and Rz·gm6 follow one resistor over process and temperature
 instead of kT/q.
 
-Every figure on this page comes from the schematic. The core is not drawn
-yet, so no figure comes from an extracted layout, and the Verilog-A model is
-not built yet.
+The core (the OTA with Cc and Rz) is drawn in Magic from the kit's device
+generators, and every figure of the buffer on this page comes from its
+extracted netlist (capacitance only) inside the whole circuit, with the bias,
+the test copy, the mux and the decoder simulated from their schematics. The
+other blocks keep their estimated wire loads. Each figure names the run that
+made it. The Verilog-A model is not built yet, so no figure comes from it.
 
 Pins
 ----
@@ -58,13 +61,32 @@ Test mode
      - sinks a tenth of the tail current with ATEST held at 0.6 V
    * - 1
      - 1
-     - shows vbn, the gate voltage of the current sources (0.34 to 0.42 V at the four corners, ``make testmode``, schematic)
+     - shows a replica of vbn, the gate voltage of the current sources
 
-Read vbn with a high-impedance meter, and wait about 2 us after TEST rises
-before reading. A meter of 10 MOhm and 10 pF that starts at 0 V shares its
-charge with vbn, which dips by 171 to 245 mV, and ATEST settles within 2 mV of
-vbn 0.91 to 1.33 us after the TEST edge (``make testmode`` at the four
-corners, schematic).
+With SEL high, ATEST shows a replica of vbn: one more leg of the bias mirror
+into two units of the current-source array, at the current density of M8.
+vbn itself never reaches the pin, so a meter or a tester on ATEST cannot move
+the bias of the running buffer. Entering and leaving either test mode moves
+VOUT by 35 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
+tester forcing 0.6 V, and so does SEL rising under the tester (rows
+``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
+``testmode_vout_sel_rise``, four corners, extracted core, ``signoff run
+signoff/invref.toml``).
+
+Read the replica with a high-impedance meter and give it time to charge the
+meter, since only the 4 uA replica leg does (2.7 uA at slow_cold). With a
+10 MOhm, 10 pF meter ATEST settles within 2 mV 1.6 to 2.4 us after TEST rises
+(``readout_us`` of the testmode bench, four corners, extracted core,
+``signoff run signoff/invref.toml``). With 100 pF it takes 18 to 24 us to come
+within 3 mV of vbn (schematic runs of the test-path review), so a tester
+should wait 3 us with a 10 pF meter and 30 us with a 100 pF one. Settled, the
+readout lies 0.57 to 1.28 mV below vbn at the four corners (row
+``vbn_readout``), most of it the meter's own current, and mismatch spreads it
+with a sigma of 1.06 mV (Mismatch, below).
+
+In copy mode the copy settles within 1 % 0.3 to 0.6 us after TEST rises
+(schematic runs of the test-path review). Its error against a tenth of the
+tail current is -0.16 to -0.43 % at the four corners (row ``test_current``).
 
 Results
 -------
@@ -73,22 +95,111 @@ The table below holds every row at the four signed-off corners. Typical is
 tt, 1.2 V, 27 C; slow_hot is ss, 1.08 V, 105 C with the high passives;
 slow_cold is ss, 1.08 V, -40 C with the high passives; fast_cold is ff,
 1.32 V, -40 C with the low passives. The rows without a limit of the
-specification (swing, live checks, test-mode checks) are our own.
+specification (swing, live checks, test-mode checks, gain at 0.65 and 0.85 V)
+are our own. signoff's own table calls these figures "on the schematic" as
+long as any block is simulated from its schematic; its report lists
+invref_ota as extracted.
 
 .. include:: results.rst
 
 The loop gain and the step response at typical come from the same benches
-(``make plots``, schematic):
+(``make plots``, extracted core):
 
 .. image:: plots/loop_typical.png
 
 .. image:: plots/step_typical.png
 
+Layout
+------
+
+The core measures 71.1 um by 75.3 um (5359 um2, ``invref_ota.area_um2``),
+with 629 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
+from ``signoff run signoff/invref_ota.toml``, which also finds zero DRC errors
+and an LVS match. The current-source units (110 of M7, 5 of M8, 30 of M5, all
+w=2u l=5u) fill fifteen rows with a dummy at each end and a substrate tie
+under every row. The input pair sits above them in common centroid (A B B A,
+dummies at both ends), the mirror M3/M4 above the pair in its own n-well on
+vdd1, and M6 in two rows of 32 fingers in an n-well on vdd, sharing one gate
+strap. Rz and Cc sit at the right of M6. The extracted x1 carries 56 fF, of
+which 15 fF couples to out, within the 20 fF budgeted for it, and most of that
+is M6's own finger overlap.
+
+.. image:: plots/invref_ota_layout.png
+
+Our own check of two kit rules on the built GDS (``make kit_rules``) finds the
+farthest N+ point 2.55 um from a substrate tie (LU.b allows 20 um) and the
+closest neighbour of a wide Metal1 line 0.27 um away (0.22 um needed). Metal2
+to Metal5 carry no neighbour within twice their limit, and the core has no
+TopMetal2.
+
+Mismatch
+--------
+
+Thirty fixed-seed mismatch samples at typical, extracted core
+(``make mismatch``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - Loop UGF (MHz)
+     - 55.8
+     - 1.37
+     - 53.8
+     - 59.2
+   * - Phase margin (deg)
+     - 62.1
+     - 0.15
+     - 61.7
+     - 62.3
+   * - Copy error, copy's own mismatch against M5 (%)
+     - -0.41
+     - 0.59
+     - -1.47
+     - 0.69
+   * - Bias current into M8 (uA)
+     - 10.10
+     - 0.31
+     - 9.57
+     - 10.76
+   * - ATEST against vbn, replica readout (mV)
+     - -0.97
+     - 1.06
+     - -2.95
+     - 1.36
+   * - Supply power (mW)
+     - 0.389
+     - 0.012
+     - 0.369
+     - 0.417
+
+Every sample meets the loop and copy rows. Six of the thirty exceed the
+0.4 mW of the power row (the row itself is met without mismatch, at
+0.392 mW), because the beta multiplier's own mismatch spreads the bias
+current with a sigma of 3.1 %. This stands on the pending list. The input
+offset sigma is the ``offset_sigma`` row of the results table.
+
+Start-up
+--------
+
+Besides the 100 ns and 50 us ramps of the start-up rows, ramps of 1, 5 and
+20 us were run once at the four corners (``make ramps``, extracted core). The
+output is within 2 mV of its final value at most 2.42 us after the end of the
+ramp (slow_cold, 1 us ramp), and already inside at the end of every 20 us
+ramp.
+
 Crossings
 ---------
 
 Corners that the ranges allow besides the four above were run once with
-``make crossings`` (schematic). Every binding row holds there.
+``make -j4 crossings`` (extracted core). Every binding row holds there,
+including the DC gain at 1.08 V and 105 C with the low passives, where the
+constant-gm bias runs its highest current. The last column is the largest move
+of VOUT in any of the test-mode cases.
 
 .. list-table::
    :header-rows: 1
@@ -100,52 +211,108 @@ Corners that the ranges allow besides the four above were run once with
      - Settling rise / fall (ns)
      - Start-up, 100 ns ramp (us)
      - PSRR 1 MHz (dB)
+     - Copy error (%)
+     - ATEST - vbn (mV)
+     - VOUT in test mode (mV)
    * - ss, 1.08 V, -40 C, low passives
-     - 61.0
-     - 56.7
-     - 59.6 / 57.7 / 54.8
-     - 12.1 / 17.0
-     - 2.46
-     - 36.0
+     - 63.9
+     - 58.8
+     - 60.1 / 58.3 / 55.6
+     - 11.5 / 12.5
+     - 2.48
+     - 36.9
+     - -0.14
+     - -0.99
+     - 0.036
    * - ff, 1.08 V, 105 C, high passives
-     - 44.1
-     - 65.1
-     - 57.7 / 55.8 / 52.0
-     - 13.8 / 15.4
-     - 0.97
-     - 32.9
+     - 46.0
+     - 65.7
+     - 57.8 / 56.2 / 52.8
+     - 13.0 / 14.6
+     - 1.09
+     - 33.8
+     - -0.32
+     - -0.97
+     - 0.031
    * - tt, 1.32 V, 105 C
-     - 52.2
-     - 61.9
-     - 60.7 / 60.0 / 58.8
-     - 12.7 / 13.5
-     - 0.89
-     - 34.4
+     - 54.3
+     - 63.3
+     - 60.8 / 60.1 / 59.0
+     - 12.0 / 12.9
+     - 0.96
+     - 35.3
+     - -0.37
+     - -0.95
+     - 0.032
    * - ss, 1.32 V, -40 C, low passives
-     - 63.8
-     - 56.4
-     - 62.9 / 62.0 / 60.7
-     - 11.6 / 16.4
-     - 1.20
-     - 36.4
+     - 66.7
+     - 58.8
+     - 63.3 / 62.4 / 61.1
+     - 11.0 / 12.1
+     - 1.26
+     - 37.3
+     - -0.37
+     - -0.86
+     - 0.033
    * - ff, 1.08 V, -40 C, low passives
-     - 63.4
-     - 55.1
-     - 59.5 / 57.7 / 54.8
-     - 11.8 / 17.1
-     - 1.00
+     - 66.6
+     - 57.2
+     - 60.0 / 58.3 / 55.6
+     - 11.3 / 15.1
+     - 1.08
+     - 37.3
+     - -0.21
+     - -0.60
+     - 0.030
+   * - tt, 1.08 V, 105 C, low passives
+     - 61.1
+     - 60.3
+     - 57.6 / 55.7 / 51.8
+     - 11.3 / 11.7
+     - 1.22
      - 36.4
+     - -0.17
+     - -1.02
+     - 0.042
+   * - ss, 1.08 V, 105 C, low passives
+     - 60.4
+     - 60.8
+     - 57.7 / 55.8 / 51.8
+     - 11.3 / 11.8
+     - 1.48
+     - 36.3
+     - -0.16
+     - -1.25
+     - 0.042
+   * - ff, 1.08 V, 105 C, low passives
+     - 61.6
+     - 59.8
+     - 57.3 / 55.5 / 51.8
+     - 11.2 / 11.7
+     - 1.04
+     - 36.5
+     - -0.25
+     - -0.90
+     - 0.042
 
 Known limitations
 -----------------
 
-The loop gain at 0.85 V falls to 51.7 dB at slow_hot (schematic), because the
-input pair runs short of VDS at 1.08 V. The static follower error stays within
-0.3 mV at the four corners and 0.42 mV at the crossings, and the settled swing
-within 0.15 mV of the input step (step bench, schematic), so the binding rows
-hold, but the 55 dB that the plan aimed at there is missed.
+The loop gain at 0.85 V falls to 52.9 dB at slow_hot and 51.8 dB at 1.08 V,
+105 C with the low passives (extracted core), because the input pair and M6
+run short of VDS at 1.08 V and the kit's NMOS has a gm/gds of only about 20 at
+L = 1 um when hot. The static follower error stays within 2.6 mV and the
+settled swing within 0.5 mV of the input step at the four corners (step
+bench, ``signoff run signoff/invref.toml``), so the binding rows hold, but the 55 dB that the plan aimed at there
+is missed. A longer pair or M6 costs more phase margin than it gives in gain
+(doc/notes, gain with low passives).
 
-The unity-gain frequency is 43.0 MHz at slow_hot (schematic), above the 40 MHz
-limit but below the 50 MHz stretch row. The phase margin at fast_cold is
-54.8 deg before extraction. Both margins will shrink once the core is drawn and
-extracted.
+The unity-gain frequency is 45.0 MHz at slow_hot, above the 40 MHz limit but
+below the 50 MHz stretch row (doc/notes, UGF stretch).
+
+The supply power at typical is 0.392 mW against 0.4 mW. Mismatch of the bias
+core spreads it with a sigma of 0.012 mW, so about one part in five exceeds
+0.4 mW at typical (Mismatch, above).
+
+The vbn readout needs a dwell of up to 30 us with a 100 pF meter (Test mode,
+above).

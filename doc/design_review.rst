@@ -274,8 +274,8 @@ Findings 1 to 3 are covered by the rows of ``signoff run``, and
 ``make sizing`` prints the hand predictions that they are checked against.
 The table sets the two side by side. The predictions come from the gm/ID
 tables with the bias scaled as a constant-gm bias would scale it; the
-simulations are the loop bench of ``signoff run signoff/invref.toml`` on the
-schematic, with the real bias.
+simulations are the loop bench of ``signoff run signoff/invref.toml`` with the
+extracted core and the real bias.
 
 .. list-table::
    :header-rows: 1
@@ -286,44 +286,44 @@ schematic, with the real bias.
      - slow_cold
      - fast_cold
    * - fp2, predicted (MHz)
-     - 100.9
-     - 99.8
-     - 93.0
-     - 104.4
+     - 122.0
+     - 120.3
+     - 112.0
+     - 126.8
    * - UGF, predicted / simulated (MHz)
-     - 52.7 / 53.4
-     - 44.8 / 43.0
-     - 45.2 / 45.4
-     - 62.5 / 66.1
+     - 54.3 / 55.9
+     - 46.3 / 45.0
+     - 46.7 / 47.8
+     - 64.2 / 69.3
    * - Phase margin, predicted / simulated (deg)
-     - 58.7 / 60.5
-     - 64.6 / 66.0
-     - 61.8 / 64.3
-     - 52.9 / 54.8
+     - 59.0 / 62.0
+     - 64.2 / 66.6
+     - 61.7 / 65.2
+     - 53.6 / 57.1
    * - Loop gain at 0.65 V, predicted / simulated (dB)
-     - 61.1 / 60.6
-     - 58.3 / 57.9
-     - 60.8 / 60.2
-     - 63.2 / 62.6
+     - 61.4 / 60.9
+     - 58.7 / 58.3
+     - 61.3 / 60.7
+     - 63.6 / 63.0
    * - Loop gain at 0.75 V, predicted / simulated (dB)
-     - 60.0 / 59.4
-     - 56.4 / 56.0
-     - 59.2 / 58.5
-     - 62.5 / 61.8
+     - 60.4 / 59.7
+     - 57.0 / 56.5
+     - 59.7 / 59.0
+     - 62.9 / 62.2
    * - Loop gain at 0.85 V, predicted / simulated (dB)
-     - 58.4 / 57.7
-     - 52.0 / 51.7
-     - 56.5 / 55.7
-     - 61.4 / 60.6
+     - 58.9 / 58.1
+     - 53.5 / 52.9
+     - 57.3 / 56.4
+     - 61.8 / 61.0
    * - Headroom, top / output / bottom (mV, 50 needed at the slow corners)
-     - 205 / 222 / 61
-     - 66 / 71 / -45
-     - 105 / 132 / 68
-     - 350 / 367 / 138
+     - 221 / 228 / 77
+     - 88 / 81 / -21
+     - 113 / 136 / 79
+     - 360 / 371 / 150
 
 Two targets of the plan are missed and stay open. The bottom of the input
-range at slow_hot is 45 mV short by the model's VDsat of the current-source
-unit, yet the loop gain at 0.65 V holds at 57.9 dB there (doc/notes,
-tail headroom). The loop gain at 0.85 V at slow_hot is 51.7 dB against the
-55 dB aimed at, while the settled swing and the follower error stay within
-a fraction of a millivolt.
+range at slow_hot has -21 mV of room by the model's VDsat of the
+current-source unit, yet the loop gain at 0.65 V holds at 58.3 dB there
+(doc/notes, tail headroom). The loop gain at 0.85 V at slow_hot is 52.9 dB
+against the 55 dB aimed at, while the settled swing and the follower error
+stay within a fraction of a millivolt (doc/notes, gain with low passives).

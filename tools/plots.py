@@ -24,7 +24,7 @@ def loop_plot(folder, path):
     bottom.axhline(-180, color="grey", linewidth=0.5)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Loop gain at 0.75 V, typical, schematic")
+    top.set_title("Loop gain at 0.75 V, typical, extracted core")
     for axis in (top, bottom):
         axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -39,7 +39,7 @@ def step_plot(folder, path):
     axis.plot((time[shown] - 400e-9) * 1e9, output[shown], label="VOUT")
     axis.set_xlabel("time from the rising edge (ns)")
     axis.set_ylabel("V")
-    axis.set_title("0.2 V steps into 2 pF, typical, schematic")
+    axis.set_title("0.2 V steps into 2 pF, typical, extracted core")
     axis.legend(loc="center right")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -26,46 +26,47 @@ The loop closes outside the macro: VFB is tied to VOUT at the load.
 
 ## Results
 
-Worst figure over the four corners of the specification (typical, slow_hot, slow_cold, fast_cold). Every figure is from the schematic, made by `signoff run signoff/invref.toml` (the run CI makes); the core is not drawn yet and the Verilog-A model is not built yet. The per-corner table is in doc/datasheet.rst.
+Worst figure over the four corners of the specification (typical, slow_hot, slow_cold, fast_cold), made by `signoff run signoff/invref.toml` (the run CI makes). The core (invref_ota with Cc and Rz) is drawn, and every figure below comes from its extracted netlist inside the whole circuit, with the other blocks as schematics. The Verilog-A model is not built yet. The per-corner table is in doc/datasheet.rst.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 43.0 MHz | slow_hot | schematic |
-| Loop phase margin | ≥ 50 deg | 54.8 deg | fast_cold | schematic |
-| DC loop gain at 0.75 V | ≥ 55 dB | 56.0 dB | slow_hot | schematic |
-| 1 % settling, rising, typical | ≤ 25 ns | 12.9 ns | typical | schematic |
-| 1 % settling, falling, typical | ≤ 25 ns | 13.9 ns | typical | schematic |
-| 1 % settling, rising | ≤ 35 ns | 14.7 ns | slow_cold | schematic |
-| 1 % settling, falling | ≤ 35 ns | 16.8 ns | slow_cold | schematic |
-| Input offset, one sigma, 30 samples | ≤ 4 mV | 2.05 mV | typical | schematic |
-| Test-current copy error | within ±5 % | -0.37 % | fast_cold | schematic |
-| Supply power | ≤ 0.4 mW | 0.357 mW | typical | schematic |
-| Start-up after the supply ramp | ≤ 10 us | 2.52 us | slow_cold, 100 ns ramp | schematic |
-| PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 32.7 dB | slow_hot | schematic |
-| Unity-gain frequency (stretch) | ≥ 50 MHz | 43.0 MHz, missed | slow_hot | schematic |
+| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 45.0 MHz | slow_hot | extracted core |
+| Loop phase margin | ≥ 50 deg | 57.1 deg | fast_cold | extracted core |
+| DC loop gain at 0.75 V | ≥ 55 dB | 56.5 dB | slow_hot | extracted core |
+| 1 % settling, rising, typical | ≤ 25 ns | 12.2 ns | typical | extracted core |
+| 1 % settling, falling, typical | ≤ 25 ns | 13.3 ns | typical | extracted core |
+| 1 % settling, rising | ≤ 35 ns | 13.8 ns | slow_cold | extracted core |
+| 1 % settling, falling | ≤ 35 ns | 15.9 ns | slow_cold | extracted core |
+| Input offset, one sigma, 30 samples | ≤ 4 mV | 2.19 mV | typical | extracted core |
+| Test-current copy error | within ±5 % | -0.43 % | fast_cold | extracted core |
+| Supply power | ≤ 0.4 mW | 0.392 mW | typical | extracted core |
+| Start-up after the supply ramp | ≤ 10 us | 2.53 us | slow_cold, 100 ns ramp | extracted core |
+| PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.6 dB | slow_hot | extracted core |
+| Unity-gain frequency (stretch) | ≥ 50 MHz | 45.0 MHz, missed | slow_hot | extracted core |
 | Model settling against transistors | within ±15 % | not built | | model |
 
-Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+The drawn core measures 5359 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`). Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification at every corner; only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. On a fresh machine, these two commands set up the Python packages (numpy, scipy, matplotlib, pytest) and do the work:
+The project needs ngspice 45, Magic, KLayout's Python module (klayout.db), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification at every corner; only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. On a fresh machine, these two commands set up the Python packages (numpy, scipy, matplotlib, pytest) and do the work:
 
 ```
 make typical    # the whole circuit at the typical corner, printing its table
 make test       # builds the gm/ID tables and passes the tests
 ```
 
-`make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI. Other targets: `make sizing` prints the sizing script's per-corner predictions, `make crossings` runs the corners outside the signed-off four, `make plots` and `make results` remake the datasheet's curves and table.
+`make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -j4 crossings` runs the corners outside the signed-off four, `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level invref.spice |
+| layout/ | the Magic script that draws the core |
 | benches/ | plain ngspice testbenches, one a figure group |
 | invref/ | measurements (settling, start-up) and gm/ID table lookup |
-| tools/ | gm/ID table builder, sizing script, datasheet table and plots |
+| tools/ | gm/ID table builder, sizing script, kit-rule check, layout fix and picture, mismatch summary, datasheet table and plots |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, notes on design failures |
