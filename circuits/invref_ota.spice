@@ -15,16 +15,16 @@ xm4 x1 d3 vdd1 vdd1 sg13_lv_pmos w=54u l=0.5u ng=6
 * current sources, 2 uA unit w=2u l=5u
 xm8 ibias ibias vss vss sg13_lv_nmos w=10u l=5u ng=5 ; 5 units take the 10 uA bias
 xm5 tail ibias vss vss sg13_lv_nmos w=60u l=5u ng=30 ; 30 units, 60 uA tail
-xm7 out ibias vss vss sg13_lv_nmos w=220u l=5u ng=110 ; 110 units, 220 uA second stage
+xm7 out ibias vss vss sg13_lv_nmos w=200u l=5u ng=100 ; 100 units, 200 uA second stage
 
 * second stage
 * M6 is wider than gm/ID 15 needs. Its lower VSG lifts x1, which gives M2 the
 * VDS that the DC gain at 1.08 V and 105 C depends on. L = 0.3 um keeps its
 * gate, most of C1, small for the phase margin at fast_cold.
-xm6 out x1 vdd vdd sg13_lv_pmos w=576u l=0.3u ng=64 ; gm/ID 22, gm6 4.8 mS
+xm6 out x1 vdd vdd sg13_lv_pmos w=576u l=0.3u ng=64 ; gm/ID 22.5, gm6 4.5 mS
 
 * compensation, bottom plate (MINUS) of Cc on xz
-xrz x1 xz vss rppd w=1u l=2.23u b=0 ; 646 ohm, Rz*gm6 at 0.97 of its window top at slow_hot, where it comes nearest
+xrz x1 xz vss rppd w=1u l=2.41u b=0 ; 693 ohm, Rz*gm6 at 0.97 of its window top at slow_hot, where it comes nearest
 xcc out xz cap_cmim w=22.65u l=22.65u ; 0.77 pF
 
 .ends invref_ota

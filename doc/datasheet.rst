@@ -82,7 +82,7 @@ within 3 mV of vbn (schematic runs of the test-path review), so a tester
 should wait 3 us with a 10 pF meter and 30 us with a 100 pF one. Settled, the
 readout lies 0.57 to 1.28 mV below vbn at the four corners (row
 ``vbn_readout``), most of it the meter's own current, and mismatch spreads it
-with a sigma of 1.06 mV (Mismatch, below).
+with a sigma of 1.18 mV (Mismatch, below).
 
 In copy mode the copy settles within 1 % 0.3 to 0.6 us after TEST rises
 (schematic runs of the test-path review). Its error against a tenth of the
@@ -113,10 +113,10 @@ Layout
 ------
 
 The core measures 71.1 um by 75.3 um (5359 um2, ``invref_ota.area_um2``),
-with 629 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
+with 598 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
 from ``signoff run signoff/invref_ota.toml``, which also finds zero DRC errors
-and an LVS match. The current-source units (110 of M7, 5 of M8, 30 of M5, all
-w=2u l=5u) fill fifteen rows with a dummy at each end and a substrate tie
+and an LVS match. The current-source units (100 of M7, 5 of M8, 30 of M5, all
+w=2u l=5u) fill fourteen rows with a dummy at each end and a substrate tie
 under every row. The input pair sits above them in common centroid (A B B A,
 dummies at both ends), the mirror M3/M4 above the pair in its own n-well on
 vdd1, and M6 in two rows of 32 fingers in an n-well on vdd, sharing one gate
@@ -147,48 +147,48 @@ Thirty fixed-seed mismatch samples at typical, extracted core
      - Lowest
      - Highest
    * - Loop UGF (MHz)
-     - 55.8
+     - 55.6
      - 1.37
-     - 53.8
-     - 59.2
+     - 53.1
+     - 58.3
    * - Phase margin (deg)
-     - 62.1
-     - 0.15
-     - 61.7
-     - 62.3
+     - 61.3
+     - 0.14
+     - 61.0
+     - 61.6
    * - Copy error, copy's own mismatch against M5 (%)
-     - -0.41
-     - 0.59
-     - -1.47
-     - 0.69
+     - -0.34
+     - 0.82
+     - -2.46
+     - 1.14
    * - Bias current into M8 (uA)
      - 10.10
      - 0.31
      - 9.57
      - 10.76
    * - ATEST against vbn, replica readout (mV)
-     - -0.97
-     - 1.06
-     - -2.95
-     - 1.36
+     - -0.63
+     - 1.18
+     - -2.93
+     - 1.79
    * - Supply power (mW)
-     - 0.389
-     - 0.012
-     - 0.369
-     - 0.417
+     - 0.363
+     - 0.011
+     - 0.343
+     - 0.386
 
-Every sample meets the loop and copy rows. Six of the thirty exceed the
-0.4 mW of the power row (the row itself is met without mismatch, at
-0.392 mW), because the beta multiplier's own mismatch spreads the bias
-current with a sigma of 3.1 %. This stands on the pending list. The input
-offset sigma is the ``offset_sigma`` row of the results table.
+Every sample meets the loop, copy, readout and power rows. The bias current
+spreads with a sigma of 3.1 % from the beta multiplier's own mismatch, and the
+power with it, which is why the second stage runs at 200 uA and not more
+(doc/notes, power under mismatch). The input offset sigma is the
+``offset_sigma`` row of the results table.
 
 Start-up
 --------
 
 Besides the 100 ns and 50 us ramps of the start-up rows, ramps of 1, 5 and
 20 us were run once at the four corners (``make ramps``, extracted core). The
-output is within 2 mV of its final value at most 2.42 us after the end of the
+output is within 2 mV of its final value at most 2.40 us after the end of the
 ramp (slow_cold, 1 us ramp), and already inside at the end of every 20 us
 ramp.
 
@@ -309,10 +309,6 @@ is missed. A longer pair or M6 costs more phase margin than it gives in gain
 
 The unity-gain frequency is 45.0 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row (doc/notes, UGF stretch).
-
-The supply power at typical is 0.392 mW against 0.4 mW. Mismatch of the bias
-core spreads it with a sigma of 0.012 mW, so about one part in five exceeds
-0.4 mW at typical (Mismatch, above).
 
 The vbn readout needs a dwell of up to 30 us with a 100 pF meter (Test mode,
 above).

@@ -193,7 +193,7 @@ added test-mode, charge-kick and parasitic cases.
      - high
      - M6 wider and shorter (576/0.3 um), so its lower VSG lifts x1 and M2
        gains VDS, the pair and the bias reference wider at the same length,
-       110 sink units. Longer devices cost more phase margin than they gave
+       Cc 0.77 pF. Longer devices cost more phase margin than they gave
        in gain (doc/notes, gain with low passives).
      - ``make crossings`` runs the three cases (hot_low_tt_bcs,
        hot_low_ss_bcs, hot_low_ff_bcs); ``dc_gain`` row at every corner;
@@ -245,8 +245,9 @@ within 2.8 us at both ramps. Three findings remain.
        (1.6 to 2.4 us with 10 pF). A reading taken a few microseconds after
        entry is hundreds of millivolts off.
      - medium
-     - No circuit change, since the power row leaves 8 uW at typical. The
-       datasheet gives the tester a dwell of 30 us with a 100 pF meter and
+     - No circuit change, since a stronger replica leg costs power that the
+       power row and its spread under mismatch cannot spare. The datasheet
+       gives the tester a dwell of 30 us with a 100 pF meter and
        3 us with 10 pF.
      - Datasheet, test modes. The testmode bench prints ``readout_us``
        (ATEST within 2 mV of its final value, 10 pF meter) at every corner.

@@ -5,8 +5,8 @@ set pair_w 3;   set pair_l 1
 set load_w 9;   set load_l 0.5;  set load_nf 12
 set m6_w 9;     set m6_l 0.3;    set m6_nf 32
 set unit_w 2;   set unit_l 5;    set row_nf 10
-set xm7_rows 11; set xm5_rows 3; set xm8_nf 5
-set rz_w 1;     set rz_l 2.23
+set xm7_rows 10; set xm5_rows 3; set xm8_nf 5
+set rz_w 1;     set rz_l 2.41
 set cc_side 22.65
 
 # procs
@@ -173,9 +173,10 @@ dummy xdp1 sg13_lv_nmos 16.95 $pair_y $pair_w $pair_l top
 rect m1 1.62 55.4 4.17 56.35
 rect m1 16.11 55.4 18.58 56.35
 
-# pair ring, joined to the array's top tie
-ptap 1.67 51.27 1.83 56.83
-ptap 18.37 51.27 18.53 56.83
+# pair ring, its sides run down to the array's top tie
+ptap 1.67 [expr {$y_top + 0.07}] 1.83 56.83
+ptap 18.37 [expr {$y_top + 0.07}] 18.53 56.83
+ptap 1.67 51.27 18.53 51.43
 ptap 1.67 56.67 18.53 56.83
 
 # pair straps: tail, d3, x1

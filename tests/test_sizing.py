@@ -21,13 +21,13 @@ TABLES = ROOT / "build" / "gmid"
 
 def test_copy_is_one_tenth_of_tail_in_units():
     counts = sizing.unit_counts()
-    assert counts == {"m8": 5, "m5": 30, "m7": 110, "copy": 3}
+    assert counts == {"m8": 5, "m5": 30, "m7": 100, "copy": 3}
     assert counts["copy"] * 10 == counts["m5"]
 
 
 def test_unit_currents_follow_ibias():
     currents = sizing.unit_currents_ua()
-    assert currents == pytest.approx({"m8": 10.0, "m5": 60.0, "m7": 220.0, "copy": 6.0})
+    assert currents == pytest.approx({"m8": 10.0, "m5": 60.0, "m7": 200.0, "copy": 6.0})
     assert sizing.unit_currents_ua(ibias_ua=12.0)["copy"] == pytest.approx(7.2)
 
 

@@ -40,7 +40,7 @@ PAIR_W_UM, PAIR_L_UM, PAIR_FINGERS = 12.0, 1.0, 4
 # bulk of C1, small enough for the second pole at fast_cold.
 DRIVER_L_UM = 0.3
 MIRROR_L_UM = 0.5
-M6_GM_ID = 22.0
+M6_GM_ID = 22.5
 MIRROR_FINGERS, DRIVER_FINGERS = 6, 64   # same finger width in the mirror and the driver
 FINGER_STEP_UM = 0.5
 CC_F = 0.773e-12
@@ -57,7 +57,7 @@ HEADROOM_MARGIN = 0.05
 
 def unit_counts():
     """Fingers of the NMOS unit in each current source."""
-    return {"m8": 5, "m5": 30, "m7": 110, "copy": 3}
+    return {"m8": 5, "m5": 30, "m7": 100, "copy": 3}
 
 
 def unit_currents_ua(counts=None, ibias_ua=IBIAS_UA):

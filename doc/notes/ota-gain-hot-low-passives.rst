@@ -37,8 +37,9 @@ reference at 12 um and 2 um (gm/ID 13.2 at typical) with RB re-set to 4 x
 (2.23 um). The schematic with estimated loads then gave 56.5 dB at slow_hot
 and 55.5 dB at hot_low_ff_bcs at 0.75 V, with the UGF at slow_hot up from
 43.0 to 45.1 MHz and the phase margin at fast_cold from 54.8 to 56.4 deg.
-Supply power at typical rose from 0.357 to 0.387 mW. The figures of the drawn
-core are in the datasheet.
+Supply power at typical rose from 0.357 to 0.387 mW. Mismatch later took
+M7 back to 100 units (doc/notes, power under mismatch), and the figures of
+the drawn core are in the datasheet.
 
 The gain at 0.85 V (52.9 dB at slow_hot, 51.8 dB at hot_low) stays below the
 55 dB aim of the plan, and 56.5 dB at 0.75 V is not reached at hot_low. Both

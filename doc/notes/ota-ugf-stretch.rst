@@ -2,8 +2,8 @@ Unity-gain frequency of 50 MHz at slow_hot
 ==========================================
 
 The stretch row asks for 50 MHz of loop UGF at every corner. The extracted
-core gives 45.0 MHz at slow_hot, where both passives are high (RB and Cc at
-+10 %) and the pair runs at gm/ID 9.8, against 55.9 MHz at typical
+core gives 44.9 MHz at slow_hot, where both passives are high (RB and Cc at
++10 %) and the pair runs at gm/ID 9.8, against 55.7 MHz at typical
 (``signoff run signoff/invref.toml``).
 
 The UGF follows gm1/Cc. Two runs near the final sizes show what each lever
@@ -15,9 +15,11 @@ wire loads, M6 at w=450u l=0.35u):
 - Three more tail units (66 uA, +7.2 uW) raised it by 2.4 MHz and lowered the
   margin by 1.3 deg, because the UGF at fast_cold rises with it.
 
-Closing the last 5 MHz takes about twice either step: some 15 uW more in the
-tail, where the power row leaves 8 uW at typical (0.392 mW against 0.4 mW), or
-Cc down by a tenth, which takes the fast_cold phase margin from 57.1 deg to
-about 52.5 deg, below the 55 deg we hold for settling without ringing. The
-tail must also stay a multiple of ten units for the 1:10 copy. We keep the
-row listed as a stretch row.
+The tail must stay a multiple of ten units for the 1:10 copy, so the next
+step is 40 units (80 uA) with a copy of 4. With the final sizes that gave
+52.9 MHz at slow_hot, but 51.9 deg of phase margin at fast_cold and 0.389 mW
+at typical (schematic, same command). The margin is then below the 55 deg we
+hold for settling without ringing, and the power is back where a fifth of
+the mismatch samples exceed 0.4 mW (doc/notes, power under mismatch). Cc down
+by a tenth instead costs about 4.5 deg at fast_cold as well. We keep the row
+listed as a stretch row.
