@@ -215,99 +215,99 @@ of VOUT in any of the test-mode cases.
      - ATEST - vbn (mV)
      - VOUT in test mode (mV)
    * - ss, 1.08 V, -40 C, low passives
-     - 63.9
-     - 58.8
-     - 60.1 / 58.3 / 55.6
-     - 11.5 / 12.5
-     - 2.48
+     - 63.7
+     - 57.9
+     - 60.4 / 58.6 / 55.9
+     - 11.6 / 15.3
+     - 2.47
      - 36.9
      - -0.14
      - -0.99
      - 0.036
    * - ff, 1.08 V, 105 C, high passives
-     - 46.0
-     - 65.7
-     - 57.8 / 56.2 / 52.8
-     - 13.0 / 14.6
-     - 1.09
+     - 45.9
+     - 65.0
+     - 58.0 / 56.4 / 53.1
+     - 13.4 / 15.0
+     - 1.08
      - 33.8
      - -0.32
      - -0.97
-     - 0.031
+     - 0.032
    * - tt, 1.32 V, 105 C
-     - 54.3
-     - 63.3
-     - 60.8 / 60.1 / 59.0
-     - 12.0 / 12.9
-     - 0.96
+     - 54.1
+     - 62.5
+     - 61.0 / 60.3 / 59.2
+     - 12.2 / 13.1
+     - 0.95
      - 35.3
      - -0.37
      - -0.95
-     - 0.032
+     - 0.033
    * - ss, 1.32 V, -40 C, low passives
-     - 66.7
-     - 58.8
-     - 63.3 / 62.4 / 61.1
-     - 11.0 / 12.1
-     - 1.26
+     - 66.5
+     - 57.9
+     - 63.5 / 62.6 / 61.4
+     - 11.1 / 14.8
+     - 1.25
      - 37.3
      - -0.37
      - -0.86
      - 0.033
    * - ff, 1.08 V, -40 C, low passives
-     - 66.6
-     - 57.2
-     - 60.0 / 58.3 / 55.6
-     - 11.3 / 15.1
-     - 1.08
+     - 66.3
+     - 56.3
+     - 60.3 / 58.6 / 56.0
+     - 11.3 / 16.1
+     - 1.07
      - 37.3
      - -0.21
      - -0.60
      - 0.030
    * - tt, 1.08 V, 105 C, low passives
-     - 61.1
-     - 60.3
-     - 57.6 / 55.7 / 51.8
-     - 11.3 / 11.7
+     - 60.9
+     - 59.4
+     - 57.8 / 56.0 / 52.2
+     - 11.4 / 11.9
      - 1.22
      - 36.4
      - -0.17
      - -1.02
-     - 0.042
+     - 0.044
    * - ss, 1.08 V, 105 C, low passives
-     - 60.4
-     - 60.8
-     - 57.7 / 55.8 / 51.8
-     - 11.3 / 11.8
+     - 60.2
+     - 59.9
+     - 58.0 / 56.1 / 52.2
+     - 11.4 / 12.0
      - 1.48
      - 36.3
      - -0.16
      - -1.25
-     - 0.042
+     - 0.044
    * - ff, 1.08 V, 105 C, low passives
-     - 61.6
-     - 59.8
-     - 57.3 / 55.5 / 51.8
-     - 11.2 / 11.7
-     - 1.04
+     - 61.4
+     - 58.9
+     - 57.5 / 55.8 / 52.1
+     - 11.3 / 11.9
+     - 1.03
      - 36.5
      - -0.25
-     - -0.90
-     - 0.042
+     - -0.91
+     - 0.044
 
 Known limitations
 -----------------
 
-The loop gain at 0.85 V falls to 52.9 dB at slow_hot and 51.8 dB at 1.08 V,
+The loop gain at 0.85 V falls to 53.3 dB at slow_hot and 52.1 dB at 1.08 V,
 105 C with the low passives (extracted core), because the input pair and M6
 run short of VDS at 1.08 V and the kit's NMOS has a gm/gds of only about 20 at
-L = 1 um when hot. The static follower error stays within 2.6 mV and the
-settled swing within 0.5 mV of the input step at the four corners (step
+L = 1 um when hot. The static follower error stays within 3.0 mV and the
+settled swing within 0.6 mV of the input step at the four corners (step
 bench, ``signoff run signoff/invref.toml``), so the binding rows hold, but the 55 dB that the plan aimed at there
 is missed. A longer pair or M6 costs more phase margin than it gives in gain
 (doc/notes, gain with low passives).
 
-The unity-gain frequency is 45.0 MHz at slow_hot, above the 40 MHz limit but
+The unity-gain frequency is 44.9 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row (doc/notes, UGF stretch).
 
 The vbn readout needs a dwell of up to 30 us with a 100 pF meter (Test mode,

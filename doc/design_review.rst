@@ -287,44 +287,44 @@ extracted core and the real bias.
      - slow_cold
      - fast_cold
    * - fp2, predicted (MHz)
-     - 122.0
-     - 120.3
-     - 112.0
-     - 126.8
+     - 114.8
+     - 113.2
+     - 105.3
+     - 119.5
    * - UGF, predicted / simulated (MHz)
-     - 54.3 / 55.9
-     - 46.3 / 45.0
-     - 46.7 / 47.8
-     - 64.2 / 69.3
+     - 54.0 / 55.7
+     - 46.2 / 44.9
+     - 46.5 / 47.7
+     - 63.7 / 69.0
    * - Phase margin, predicted / simulated (deg)
-     - 59.0 / 62.0
-     - 64.2 / 66.6
-     - 61.7 / 65.2
-     - 53.6 / 57.1
+     - 58.0 / 61.2
+     - 63.4 / 65.9
+     - 60.8 / 64.4
+     - 52.6 / 56.2
    * - Loop gain at 0.65 V, predicted / simulated (dB)
-     - 61.4 / 60.9
-     - 58.7 / 58.3
-     - 61.3 / 60.7
-     - 63.6 / 63.0
+     - 61.6 / 61.1
+     - 59.0 / 58.5
+     - 61.5 / 61.0
+     - 63.8 / 63.2
    * - Loop gain at 0.75 V, predicted / simulated (dB)
-     - 60.4 / 59.7
-     - 57.0 / 56.5
-     - 59.7 / 59.0
-     - 62.9 / 62.2
+     - 60.6 / 60.0
+     - 57.3 / 56.8
+     - 60.0 / 59.3
+     - 63.1 / 62.4
    * - Loop gain at 0.85 V, predicted / simulated (dB)
-     - 58.9 / 58.1
-     - 53.5 / 52.9
-     - 57.3 / 56.4
-     - 61.8 / 61.0
+     - 59.2 / 58.4
+     - 53.9 / 53.3
+     - 57.6 / 56.8
+     - 62.1 / 61.2
    * - Headroom, top / output / bottom (mV, 50 needed at the slow corners)
-     - 221 / 228 / 77
-     - 88 / 81 / -21
-     - 113 / 136 / 79
-     - 360 / 371 / 150
+     - 225 / 229 / 78
+     - 94 / 82 / -21
+     - 116 / 137 / 79
+     - 363 / 372 / 150
 
 Two targets of the plan are missed and stay open. The bottom of the input
 range at slow_hot has -21 mV of room by the model's VDsat of the
-current-source unit, yet the loop gain at 0.65 V holds at 58.3 dB there
-(doc/notes, tail headroom). The loop gain at 0.85 V at slow_hot is 52.9 dB
+current-source unit, yet the loop gain at 0.65 V holds at 58.5 dB there
+(doc/notes, tail headroom). The loop gain at 0.85 V at slow_hot is 53.3 dB
 against the 55 dB aimed at, while the settled swing and the follower error
 stay within a fraction of a millivolt (doc/notes, gain with low passives).

@@ -30,19 +30,19 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 45.0 MHz | slow_hot | extracted core |
-| Loop phase margin | ≥ 50 deg | 57.1 deg | fast_cold | extracted core |
-| DC loop gain at 0.75 V | ≥ 55 dB | 56.5 dB | slow_hot | extracted core |
-| 1 % settling, rising, typical | ≤ 25 ns | 12.2 ns | typical | extracted core |
-| 1 % settling, falling, typical | ≤ 25 ns | 13.3 ns | typical | extracted core |
-| 1 % settling, rising | ≤ 35 ns | 13.8 ns | slow_cold | extracted core |
-| 1 % settling, falling | ≤ 35 ns | 15.9 ns | slow_cold | extracted core |
-| Input offset, one sigma, 30 samples | ≤ 4 mV | 2.19 mV | typical | extracted core |
+| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 44.9 MHz | slow_hot | extracted core |
+| Loop phase margin | ≥ 50 deg | 56.2 deg | fast_cold | extracted core |
+| DC loop gain at 0.75 V | ≥ 55 dB | 56.8 dB | slow_hot | extracted core |
+| 1 % settling, rising, typical | ≤ 25 ns | 12.4 ns | typical | extracted core |
+| 1 % settling, falling, typical | ≤ 25 ns | 13.5 ns | typical | extracted core |
+| 1 % settling, rising | ≤ 35 ns | 14.1 ns | slow_cold | extracted core |
+| 1 % settling, falling | ≤ 35 ns | 16.4 ns | slow_cold | extracted core |
+| Input offset, one sigma, 30 samples | ≤ 4 mV | 1.52 mV | typical | extracted core |
 | Test-current copy error | within ±5 % | -0.43 % | fast_cold | extracted core |
-| Supply power | ≤ 0.4 mW | 0.392 mW | typical | extracted core |
-| Start-up after the supply ramp | ≤ 10 us | 2.53 us | slow_cold, 100 ns ramp | extracted core |
+| Supply power | ≤ 0.4 mW | 0.366 mW | typical | extracted core |
+| Start-up after the supply ramp | ≤ 10 us | 2.52 us | slow_cold, 100 ns ramp | extracted core |
 | PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.6 dB | slow_hot | extracted core |
-| Unity-gain frequency (stretch) | ≥ 50 MHz | 45.0 MHz, missed | slow_hot | extracted core |
+| Unity-gain frequency (stretch) | ≥ 50 MHz | 44.9 MHz, missed | slow_hot | extracted core |
 | Model settling against transistors | within ±15 % | not built | | model |
 
 The drawn core measures 5359 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`). Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
