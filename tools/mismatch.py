@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -53,8 +54,8 @@ def summarise(samples, name):
         raise MismatchError(f"{name} missing in samples {sorted(missing)}")
     values = [(samples[number][name], number) for number in sorted(samples)]
     data = [value for value, _ in values]
-    mean = sum(data) / len(data)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in data) / (len(data) - 1)) if len(data) > 1 else 0.0
+    mean = statistics.fmean(data)
+    sigma = statistics.stdev(data) if len(data) > 1 else 0.0
     low = min(values)
     high = max(values)
     return {"name": name, "count": len(data), "mean": mean, "sigma": sigma,
