@@ -7,7 +7,7 @@ BENCHES := loop step offset itest power psrr startup testmode
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing test typical crossings ramps mismatch kit_rules plots results signoff clean layout layout-plot
+.PHONY: all setup tables sizing test typical crossings ramps mismatch kit_rules kickback plots results signoff clean layout layout-plot
 
 all: setup tables sizing
 
@@ -62,16 +62,44 @@ mismatch: setup layout
 	$(PYTHON) tools/mismatch.py $(foreach bench,$(MISMATCH_BENCHES),build/signoff/invref.sim.$(bench)/spec/$(bench)) \
 	    | tee -a build/mismatch.txt
 
+# kickback sequences at 40 MS/s, outside CI: 20 kicks on the transistors at
+# two corners and 4000 on the model at the four; one corner a job, each on one
+# core, so make -j2 kickback runs two simulations side by side
+KICK_TRANSISTOR_CORNERS := typical slow_hot
+KICK_LEVELS := 0.65,0.75,0.85
+KICK_CHARGES := 10f,30f,100f
+comma := ,
+empty :=
+space := $(empty) $(empty)
+kickback: setup $(KICK_TRANSISTOR_CORNERS:%=kickback-transistors-%) $(CORNERS:%=kickback-model-%)
+	$(PYTHON) tools/kickback_record.py build/kickback --table build/kickback.txt \
+	    --summary doc/kickback_summary.rst --plots doc/plots \
+	    --transistor-corners $(subst $(space),$(comma),$(KICK_TRANSISTOR_CORNERS)) \
+	    --model-corners $(subst $(space),$(comma),$(CORNERS))
+
+kickback-transistors-%: layout
+	@mkdir -p build/kickback
+	signoff sim tools/kickback.toml kickback --corner $* -j 1 --at level=$(KICK_LEVELS) --at charge=$(KICK_CHARGES) \
+	    --out build/kickback/transistors/$* > build/kickback/transistors-$*.txt
+
+kickback-model-%: layout build/model/invref.osdi
+	@mkdir -p build/kickback
+	signoff sim tools/kickback_model.toml kickback_model --corner $* -j 1 \
+	    --out build/kickback/model/$* > build/kickback/model-$*.txt
+
 # our own LU.b and wide-metal spacing check on the built core
 kit_rules: layout
 	$(PYTHON) tools/kit_rules.py build/layout/invref_ota.gds
 
-# datasheet curves from the typical runs of the loop and step benches
+# datasheet curves from the typical runs of the loop, step and start-up benches
+STARTUP_RUNS := build/signoff/invref.sim.startup/spec/startup/typical_vdd_ramp
 plots: setup layout
 	signoff sim $(CONFIG) loop --corner typical
 	signoff sim $(CONFIG) step --corner typical
+	signoff sim $(CONFIG) startup --corner typical
 	$(PYTHON) tools/plots.py build/signoff/invref.sim.loop/spec/loop/typical \
-	    build/signoff/invref.sim.step/spec/step/typical doc/plots
+	    build/signoff/invref.sim.step/spec/step/typical doc/plots \
+	    --startup $(STARTUP_RUNS)_100n $(STARTUP_RUNS)_50u
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -1,4 +1,4 @@
-"""Datasheet curves from the typical runs of the loop and step benches."""
+"""Datasheet curves from the typical runs of the loop, step and start-up benches."""
 
 import argparse
 import os
@@ -46,15 +46,37 @@ def step_plot(folder, path):
     figure.savefig(path, dpi=80)
 
 
+def startup_plot(fast_folder, slow_folder, path):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
+    for axis, folder, ramp in ((axes[0], fast_folder, "100 ns"), (axes[1], slow_folder, "50 us")):
+        time, (supply, output) = read_wrdata(os.path.join(folder, "startup.txt"), 2)
+        axis.plot(time * 1e6, supply, label="VDD")
+        axis.plot(time * 1e6, output, label="VOUT")
+        axis.set_xlabel("time (us)")
+        axis.set_title(f"{ramp} supply ramp")
+        axis.grid(True, linewidth=0.3)
+    # the fast ramp settles in the first microseconds of its 20 us run
+    axes[0].set_xlim(0, 5)
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower right")
+    figure.suptitle("Start-up at 0.75 V, typical, extracted core")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("loop_run")
     parser.add_argument("step_run")
     parser.add_argument("out")
+    parser.add_argument("--startup", nargs=2, metavar=("FAST_RUN", "SLOW_RUN"),
+                        help="start-up runs of the 100 ns and 50 us ramps")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     loop_plot(args.loop_run, os.path.join(args.out, "loop_typical.png"))
     step_plot(args.step_run, os.path.join(args.out, "step_typical.png"))
+    if args.startup:
+        startup_plot(*args.startup, os.path.join(args.out, "startup_typical.png"))
 
 
 if __name__ == "__main__":
