@@ -77,14 +77,14 @@ kickback: setup $(KICK_TRANSISTOR_CORNERS:%=kickback-transistors-%) $(CORNERS:%=
 	    --transistor-corners $(subst $(space),$(comma),$(KICK_TRANSISTOR_CORNERS)) \
 	    --model-corners $(subst $(space),$(comma),$(CORNERS))
 
-kickback-transistors-%: layout
+kickback-transistors-%: layout build/model/invref.osdi
 	@mkdir -p build/kickback
 	signoff sim tools/kickback.toml kickback --corner $* -j 1 --at level=$(KICK_LEVELS) --at charge=$(KICK_CHARGES) \
 	    --out build/kickback/transistors/$* > build/kickback/transistors-$*.txt
 
 kickback-model-%: layout build/model/invref.osdi
 	@mkdir -p build/kickback
-	signoff sim tools/kickback_model.toml kickback_model --corner $* -j 1 \
+	signoff sim tools/kickback.toml kickback_model --corner $* -j 1 \
 	    --out build/kickback/model/$* > build/kickback/model-$*.txt
 
 # our own LU.b and wide-metal spacing check on the built core

@@ -2,9 +2,9 @@ invref recovery from the ADC's sampling kicks at 40 MS/s
 .include circuits/invref.spice
 .include benches/adc_sampler.spice
 
-.param level=0.75 charge=100f
+.param level=0.75 charge=100f samples=20
 .param period=25n first=50n
-.csparam stop_time={first + 20*period + 2n}
+.csparam stop_time={first + samples*period + 2n}
 
 vsupply vdd 0 {vdd}
 vref ref 0 {level}

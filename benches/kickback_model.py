@@ -10,15 +10,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from invref.kickback import (MeasureError, case_name, kicks, print_figures, read_waveform,  # noqa: E402
-                             sampling_edges, sequence, write_kicks)
-from invref.measure import value_at  # noqa: E402
+from invref.kickback import (MeasureError, case_name, kicks_from_file, print_figures,  # noqa: E402
+                             sequence, write_kicks)
 
 PARAMETERS = ["gm1", "go1", "c1", "gm3", "c3", "cc", "rz", "gm6", "go2", "c2", "cin", "i5", "i7"]
 LEVELS = ["0.65", "0.75", "0.85"]
 CHARGES = ["10f", "30f", "100f"]
-CASE_LINE = ".param level=0.75 charge=100f samples=4000"
-LIVE_LIMIT = 10e-3
+DECK = ROOT / "benches/kickback.sp"
+MODEL_TOP = ROOT / "model/invref_top.spice"
+TOP_LINE = ".include circuits/invref.spice"
+CASE_LINE = ".param level=0.75 charge=100f samples=20"
+# a lost operating point must fail the run, not fall back to a transient one
+OP_TROUBLE = ("Transient op started", "stepping failed")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
 
@@ -63,15 +66,19 @@ def run_parameter_bench(command, folder):
 
 
 def write_deck(folder, template, level, charge, samples):
+    """The transistor deck with the model's top level in place of the circuit."""
     header = os.environ.get("SIGNOFF_HEADER")
     if not header or not os.path.isfile(header):
         raise MeasureError("SIGNOFF_HEADER is not set or missing")
-    for line in (".include header.spice", ".include model_params.spice", CASE_LINE):
-        if line not in template:
-            raise MeasureError(f"the model deck has no line '{line}'")
-    deck = (template.replace(".include header.spice", f".include {header}")
-            .replace(".include model_params.spice", f".include {folder.parent / 'model_params.spice'}")
-            .replace(CASE_LINE, f".param level={level} charge={charge} samples={samples}"))
+    if not MODEL_TOP.is_file():
+        raise MeasureError(f"{MODEL_TOP}: missing")
+    for line in (TOP_LINE, CASE_LINE):
+        if template.count(line + "\n") != 1:
+            raise MeasureError(f"{DECK.name} has not exactly one line '{line}'")
+    top = "\n".join([f".include {header}", f".include {folder.parent / 'model_params.spice'}",
+                     f".include {MODEL_TOP}"])
+    deck = (template.replace(TOP_LINE + "\n", top + "\n")
+            .replace(CASE_LINE + "\n", f".param level={level} charge={charge} samples={samples}\n"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "kickback.sp").write_text(deck)
 
@@ -81,14 +88,15 @@ def run_case(folder, compare):
         result = subprocess.run(["ngspice", "-b", "kickback.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise MeasureError(f"ngspice failed in {folder}, see run.log")
-    time, (drive, source, output, current) = read_waveform(str(folder / "kickback.txt"), 4)
-    edges = sampling_edges(time, drive)
-    rest, figures = kicks(time, output, current, edges)
-    level = value_at(time, source, edges[0])
-    if abs(rest - level) > LIVE_LIMIT:
-        raise MeasureError(f"{folder.name}: VOUT rests {(rest - level) * 1e3:.1f} mV from its input")
+    trouble = [line for line in log.splitlines()
+               if re.match(r"\s*error", line, re.I) or any(text in line for text in OP_TROUBLE)]
+    if result.returncode != 0 or trouble:
+        detail = trouble[0].strip() if trouble else f"exit status {result.returncode}"
+        raise MeasureError(f"{folder.name}: {detail} (see {folder / 'run.log'})")
+    try:
+        figures = kicks_from_file(str(folder / "kickback.txt"))
+    except MeasureError as error:
+        raise MeasureError(f"{folder.name}: {error}") from None
     write_kicks(folder / "kicks.csv", figures)
     # the waveform of a long sequence is hundreds of megabytes, and kicks.csv holds what it gave
     (folder / "kickback.txt").unlink()
@@ -108,7 +116,7 @@ def main(argv=None):
         print("kickback_model: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     folder = Path(folder)
-    template = (ROOT / "benches/kickback_model.sp").read_text()
+    template = DECK.read_text()
     try:
         run_parameter_bench(args.params, folder)
         for level in args.levels.split(","):

@@ -191,14 +191,19 @@ def compare(transistors, model):
     }
 
 
-def sequence_from_file(path, output_path=None):
-    """Figures of the sequence in a kickback waveform: sampling drive, source, VOUT, packet current."""
+def kicks_from_file(path):
+    """Per-kick figures of a kickback waveform: sampling drive, source, VOUT and packet current."""
     time, (drive, source, output, current) = read_waveform(path, 4)
     edges = sampling_edges(time, drive)
     rest, figures = kicks(time, output, current, edges)
     level = value_at(time, source, edges[0])
     if abs(rest - level) > LIVE_LIMIT:
         raise MeasureError(f"VOUT rests {(rest - level) * 1e3:.1f} mV from its input, the buffer is not live")
+    return figures
+
+
+def sequence_from_file(path, output_path=None):
+    figures = kicks_from_file(path)
     if output_path:
         write_kicks(output_path, figures)
     return sequence(figures)

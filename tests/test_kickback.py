@@ -274,3 +274,29 @@ def test_waveform_reads_its_columns(tmp_path):
     assert time[3] == pytest.approx(3e-9)
     assert output[2] == pytest.approx(0.72)
     assert current[1] == pytest.approx(-1e-6)
+
+
+def test_model_deck_swaps_the_top_level(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    top = tmp_path / "invref_top.spice"
+    top.write_text("* model top level\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(kickback_model, "MODEL_TOP", top)
+    template = kickback_model.DECK.read_text()
+    kickback_model.write_deck(tmp_path / "v065_q30", template, "0.65", "30f", 4000)
+    deck = (tmp_path / "v065_q30" / "kickback.sp").read_text()
+    assert ".include circuits/invref.spice" not in deck
+    assert f".include {top}" in deck and f".include {header}" in deck
+    assert f".include {tmp_path / 'model_params.spice'}" in deck
+    assert ".param level=0.65 charge=30f samples=4000" in deck
+
+
+def test_model_deck_without_its_case_line(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(kickback_model, "MODEL_TOP", header)
+    template = kickback_model.DECK.read_text().replace(kickback_model.CASE_LINE, ".param level=0.75")
+    with pytest.raises(MeasureError, match="exactly one line"):
+        kickback_model.write_deck(tmp_path / "case", template, "0.65", "30f", 4000)

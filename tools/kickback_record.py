@@ -124,6 +124,14 @@ def worst_over_levels(records, corners):
     return rows
 
 
+def steadiness(model, samples):
+    drift = max(abs(result["drift_uv"]) for _, result in model.values())
+    unrecovered = sum(result["unrecovered"] for _, result in model.values())
+    recovery = ("every kick is back within 0.1 mV before the next sampling edge" if unrecovered == 0
+                else f"{unrecovered} kicks are still outside 0.1 mV at the next sampling edge")
+    return f"No sequence drifts by more than {drift:.3f} uV over its {samples} kicks, and {recovery}."
+
+
 def summary(path, model, transistors, model_corners, samples, command):
     short = [row for row in comparisons(*transistors) if row[2] == "100"]
     lines = [
@@ -140,7 +148,8 @@ def summary(path, model, transistors, model_corners, samples, command):
         "and the residual is its error at the next sampling edge. These figures are recorded and not gated.",
         "",
         f"The long sequences ({samples} kicks) run on the Verilog-A model, with its parameters from its own "
-        "block benches at each corner. Each row gives the worst over inputs of 0.65, 0.75 and 0.85 V.",
+        "block benches at each corner. Each row gives the worst over inputs of 0.65, 0.75 and 0.85 V. "
+        + steadiness(model, samples),
         "",
         rst_table(["Corner", "Packet (fC)", "Peak (mV)", "Recovery (ns)", "Unrecovered", "Worst residual (uV)",
                    "Drift (uV)"], worst_over_levels(model, model_corners)),
@@ -160,11 +169,14 @@ def summary(path, model, transistors, model_corners, samples, command):
 
 def plots(model, transistors, folder):
     colours = {"10f": "tab:blue", "30f": "tab:orange", "100f": "tab:red"}
+    residuals = {charge: [kick["residual"] * 1e6 for (corner, level, packet), (figures, _) in model.items()
+                          if packet == charge for kick in figures] for charge in CHARGES}
+    everything = np.concatenate([values for values in residuals.values()])
+    bins = np.linspace(everything.min(), everything.max(), 161)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for charge in CHARGES:
-        residuals = [kick["residual"] * 1e6 for (corner, level, packet), (figures, _) in model.items()
-                     if packet == charge for kick in figures]
-        axis.hist(residuals, bins=80, histtype="step", color=colours[charge], label=f"{charge.rstrip('f')} fC")
+        axis.hist(residuals[charge], bins=bins, histtype="step", color=colours[charge],
+                  label=f"{charge.rstrip('f')} fC")
     axis.set_yscale("log")
     axis.set_xlabel("residual at the next sampling edge (uV)")
     axis.set_ylabel("kicks")
@@ -177,14 +189,17 @@ def plots(model, transistors, folder):
 
     figure, axis = plt.subplots(figsize=(6, 3.5))
     charges = [float(charge.rstrip("f")) for charge in CHARGES]
-    for corner in sorted({key[0] for key in model}):
+    corners = list(dict.fromkeys(key[0] for key in model))
+    colours = {corner: f"C{k}" for k, corner in enumerate(corners)}
+    for corner in corners:
         worst = [max((model[corner, level, charge][1]["residual_worst_uv"] for level in LEVELS), key=abs)
                  for charge in CHARGES]
-        axis.plot(charges, worst, marker="o", label=f"model, {corner}")
-    for corner in sorted({key[0] for key in transistors}):
+        axis.plot(charges, worst, marker="o", color=colours[corner], label=f"model, {corner}")
+    for corner in dict.fromkeys(key[0] for key in transistors):
         worst = [max((transistors[corner, level, charge][1]["residual_worst_uv"] for level in LEVELS), key=abs)
                  for charge in CHARGES]
-        axis.plot(charges, worst, marker="x", linestyle="none", markersize=9, label=f"transistors, {corner}")
+        axis.plot(charges, worst, marker="x", linestyle="none", markersize=9, color=colours.get(corner, "black"),
+                  label=f"transistors, {corner}")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("packet (fC)")
     axis.set_ylabel("worst residual (uV)")
