@@ -257,6 +257,7 @@ for {set k 1} {$k < $m6_nf} {incr k 2} {
 rect m2 18.9 63.275 20.12 63.565
 rect via2 19.1 63.32 19.5 63.52
 rect m2 41.88 63.275 45.0 63.565
+rect m2 44.57 63.275 45.0 [expr {64.775 - $rz_l / 2.0 - 0.1}]
 
 # out buses: M6 drains, xm7 drains and Cc
 foreach x {25.0 35.0} {
@@ -273,10 +274,12 @@ for {set r 0} {$r < $xm7_rows} {incr r} {
 }
 
 # Rz with its ring on vss, far end up to Cc's bottom plate
-place xrz rppd 45.0 64.775 w $rz_w l $rz_l bar 0
-rect m1 44.7 51.25 45.3 62.7
-vias 44.8 66.0 45.2 66.4 2 5
-rect m5 44.74 65.94 47.6 66.46
+set rz_y 64.775
+set rz_top [expr {$rz_y + $rz_l / 2.0 + 0.22}]
+place xrz rppd 45.0 $rz_y w $rz_w l $rz_l bar 0
+rect m1 44.7 51.25 45.3 [expr {$rz_y - $rz_l / 2.0 - 0.87}]
+vias 44.8 [expr {$rz_top - 0.2}] 45.2 [expr {$rz_top + 0.2}] 2 5
+rect m5 44.74 [expr {$rz_top - 0.26}] 47.6 [expr {$rz_top + 0.26}]
 
 # Cc, top plate brought down clear of the bottom plate
 place xcc cap_cmim 59.2 63.42 w $cc_side l $cc_side
