@@ -77,8 +77,29 @@ def main():
             else:
                 lines.append(f"     - {min(found):.4g} to {max(found):.4g}")
         lines.append(f"     - {source_text(netlists[name], drawn)}")
+    lines += figure_of_merit(values)
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+LOAD_PF = 2.0
+
+
+def figure_of_merit(values):
+    """UGF times the 2 pF load over the supply power, at each corner."""
+    if "ugf" not in values or "power_corners" not in values:
+        raise SystemExit("values lack the ugf or power_corners row")
+    lines = ["", "Figure of merit UGF·CL/P with CL = 2 pF, from the ``ugf`` and ``power_corners`` rows above:", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - UGF (MHz)", "     - Power (mW)",
+             "     - UGF·CL/P (MHz·pF/mW)"]
+    for corner in CORNERS:
+        ugf = values["ugf"].get(corner)
+        power = values["power_corners"].get(corner)
+        if not ugf or not power:
+            raise SystemExit(f"no ugf or power_corners value at {corner}")
+        lines += [f"   * - {corner}", f"     - {ugf[0]:.4g}", f"     - {power[0]:.4g}",
+                  f"     - {ugf[0] * LOAD_PF / power[0]:.4g}"]
+    return lines
 
 
 if __name__ == "__main__":
