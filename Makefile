@@ -7,9 +7,9 @@ BENCHES := loop step offset itest power psrr startup testmode
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing test typical crossings ramps mismatch kit_rules plots results signoff clean layout layout-plot
+.PHONY: all setup tables sizing flow logic test typical crossings ramps mismatch kit_rules plots results signoff clean layout layout-plot
 
-all: setup tables sizing
+all: setup tables sizing flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -22,6 +22,20 @@ build/gmid/done: tools/gmid.py
 
 sizing: tables
 	$(PYTHON) tools/sizing.py --tables build/gmid | tee build/sizing.txt
+
+# test-control logic: the stock flow into build/flow, and the SPICE of its
+# final netlist, which circuits/invref_tctl.spice must equal
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/invref_tctl/base/6_final.v
+
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) tools/tctl_spice.py $(FLOW_NETLIST) --out build/flow/invref_tctl.spice
+	@cmp -s build/flow/invref_tctl.spice circuits/invref_tctl.spice \
+	    || echo "note: circuits/invref_tctl.spice differs from build/flow/invref_tctl.spice"
+
+# Icarus testbench on the RTL and on make flow's final netlist
+logic:
+	$(PYTHON) -m invref.logic --out build/logic
 
 test: setup tables
 	$(PYTHON) -m pytest -q tests

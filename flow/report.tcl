@@ -1,0 +1,40 @@
+# Derated slack of every TEST/SEL-to-enable path, and the routing of the final database
+
+read_db $::env(TCTL_RESULTS)/6_final.odb
+define_corners slow fast
+read_liberty -corner slow $::env(TCTL_SLOW_LIB)
+read_liberty -corner fast $::env(TCTL_FAST_LIB)
+read_sdc $::env(TCTL_SDC)
+read_spef $::env(TCTL_RESULTS)/6_final.spef
+
+# one line a path and corner; a path that nothing times is written as none
+foreach corner {slow fast} {
+  foreach delay {max min} {
+    foreach from {test sel} {
+      foreach to {en_i en_ib en_v en_vb} {
+        set paths [find_timing_paths -from [get_ports $from] -to [get_ports $to] \
+          -path_delay $delay -corner $corner]
+        if { [llength $paths] == 0 } {
+          puts "slack $corner $delay $from $to none"
+        } else {
+          puts "slack $corner $delay $from $to [get_property [lindex $paths 0] slack]"
+        }
+      }
+    }
+  }
+}
+
+# antennas and signal nets without wires
+puts "antenna_nets [check_antennas]"
+
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  if { [$net getSigType] in {POWER GROUND} } {
+    continue
+  }
+  set terms [expr { [llength [$net getITerms]] + [llength [$net getBTerms]] }]
+  if { $terms >= 2 && [$net getWire] eq "NULL" } {
+    incr unrouted
+  }
+}
+puts "unrouted_nets $unrouted"

@@ -1,0 +1,79 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from invref import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+BENCH = str(ROOT / logic.BENCH)
+
+COUNTS_TEXT = "checks = 201\nfailures = 3\nunknown_outputs = 1\n"
+
+
+@pytest.fixture(autouse=True)
+def icarus():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+
+
+# reading the counts
+
+def test_counts_known_answer():
+    assert logic.read_counts(COUNTS_TEXT, "case") == {
+        "checks": 201, "failures": 3, "unknown_outputs": 1}
+
+
+@pytest.mark.parametrize("text", [
+    "checks = 201\nfailures = 0\n",
+    "checks = 201\nfailures = 0\nfailures = 0\nunknown_outputs = 0\n",
+    "checks = 201\nfailures = x\nunknown_outputs = 0\n",
+    "checks = 201\nfailures = -1\nunknown_outputs = 0\n",
+    "checks = 0\nfailures = 0\nunknown_outputs = 0\n",
+    "",
+])
+def test_missing_or_garbled_counts_fail(text):
+    with pytest.raises(logic.LogicError):
+        logic.read_counts(text, "case")
+
+
+# the testbench on known designs
+
+def test_rtl_passes(tmp_path):
+    counts = logic.simulate("rtl", [BENCH, str(ROOT / logic.RTL)], str(tmp_path))
+    assert counts == {"checks": 201, "failures": 0, "unknown_outputs": 0}
+
+
+def test_netlist_passes(tmp_path):
+    cells = [os.path.join(PDK_ROOT, path) for path in logic.CELLS]
+    counts = logic.simulate("netlist", [BENCH, str(CASES / "tctl/final.v"), *cells], str(tmp_path))
+    assert counts == {"checks": 201, "failures": 0, "unknown_outputs": 0}
+
+
+def test_swapped_sel_fails_every_test_mode_check(tmp_path):
+    # 2 reset checks and the 96 of the 192 sequence steps with TEST high
+    counts = logic.simulate("rtl", [BENCH, str(CASES / "logic/sel_swapped.sv")], str(tmp_path))
+    assert counts["failures"] == 98
+    assert counts["unknown_outputs"] == 0
+
+
+def test_unknown_enable_at_reset_is_counted(tmp_path):
+    # five reset checks have TEST low with SEL unknown or open
+    counts = logic.simulate("rtl", [BENCH, str(CASES / "logic/x_pessimistic.sv")], str(tmp_path))
+    assert counts["unknown_outputs"] == 5
+    assert counts["failures"] == 5
+
+
+def test_compile_error_fails(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module invref_tctl (input logic test); assign nothing = test; endmodule\n")
+    with pytest.raises(logic.LogicError, match="iverilog failed"):
+        logic.simulate("rtl", [BENCH, str(broken)], str(tmp_path))
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert logic.main(["--netlist", str(tmp_path / "none.v"), "--out", str(tmp_path)]) == 1
