@@ -16,6 +16,34 @@ the test copy, the mux and the decoder simulated from their schematics. The
 other blocks keep their estimated wire loads. Each figure names the run that
 made it. The Verilog-A model is not built yet, so no figure comes from it.
 
+Block diagram
+-------------
+
+.. code-block:: text
+
+              VDD ──┬─────────────────┬──────────────────────────┐
+                    │                 │                          │
+             ┌──────┴─────┐   vbn    ┌┴───────────────┐          │
+             │ invref_bias├─────────►│ invref_ota     ├──► VOUT ─┼── 2 pF (ADC)
+             │ beta mult. │  VIN ───►│ inp  M1-M8     │          │
+             │ + start-up │  VFB ───►│ inn  Cc, Rz    │          │
+             └──┬──────┬──┘          └────────────────┘          │
+            vbn │      │ vrep (replica of vbn)                   │
+             ┌──┴──────┴──┐ drain ┌─────────────┐                │
+             │invref_itest├──────►│ invref_tmux ├──► ATEST       │
+             │ 3 units +  │ vrep─►│ two TGs     │                │
+             │ cascode    │       └──────▲──────┘                │
+             └────────────┘              │ enables               │
+             TEST, SEL ────────►┌────────┴────┐                  │
+                                │ invref_tctl │                  │
+                                └─────────────┘                  │
+              VSS ───────────────────────────────────────────────┘
+
+The loop closes outside the macro, so VFB must be tied to VOUT at the load.
+Each block is one SPICE subcircuit in circuits/. The decoder invref_tctl is
+written in SystemVerilog and its subcircuit is generated from the routed
+netlist of the kit's standard-cell flow.
+
 Pins
 ----
 
