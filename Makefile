@@ -3,13 +3,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/invref.toml
-BENCHES := loop step offset itest power psrr startup testmode
+BENCHES := loop step offset itest power psrr startup testmode model
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing test typical crossings ramps mismatch kit_rules plots results signoff clean layout layout-plot
+.PHONY: all setup tables sizing model test typical crossings ramps mismatch kit_rules plots results signoff clean layout layout-plot
 
-all: setup tables sizing
+all: setup tables sizing model
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -20,14 +20,21 @@ build/gmid/done: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out build/gmid --jobs $(JOBS)
 	touch $@
 
+# the Verilog-A model, which every simulation of signoff/invref.toml loads
+model: build/model/invref.osdi
+
+build/model/invref.osdi: model/invref.va
+	@mkdir -p build/model
+	openvaf model/invref.va -o $@
+
 sizing: tables
 	$(PYTHON) tools/sizing.py --tables build/gmid | tee build/sizing.txt
 
-test: setup tables
+test: setup tables model
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner, one bench after another
-typical: setup layout
+typical: setup layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 
 # corners the ranges allow besides the signed-off four, outside CI; one
@@ -38,7 +45,7 @@ CROSSING_BENCHES := loop step startup itest psrr testmode
 crossings: $(CROSSINGS:%=crossing-%)
 	cat $(CROSSINGS:%=build/crossings/%.txt) > build/crossings.txt
 
-crossing-%: layout
+crossing-%: layout model
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	    signoff sim tools/crossings.toml $$bench --corner $* --out build/crossings/$*/$$bench || exit 1; \
@@ -46,7 +53,7 @@ crossing-%: layout
 
 # supply ramps besides the two of the start-up rows, outside CI
 RAMPS := 1u,5u,20u
-ramps: setup layout
+ramps: setup layout model
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) startup --corner $$corner --at vdd_ramp=$(RAMPS) || exit 1; \
@@ -54,7 +61,7 @@ ramps: setup layout
 
 # 30 fixed-seed mismatch samples at typical, outside CI
 MISMATCH_BENCHES := loop itest power
-mismatch: setup layout
+mismatch: setup layout model
 	@mkdir -p build
 	@for bench in $(MISMATCH_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner typical --samples 30 || exit 1; \
@@ -67,13 +74,13 @@ kit_rules: layout
 	$(PYTHON) tools/kit_rules.py build/layout/invref_ota.gds
 
 # datasheet curves from the typical runs of the loop and step benches
-plots: setup layout
+plots: setup layout model
 	signoff sim $(CONFIG) loop --corner typical
 	signoff sim $(CONFIG) step --corner typical
 	$(PYTHON) tools/plots.py build/signoff/invref.sim.loop/spec/loop/typical \
 	    build/signoff/invref.sim.step/spec/step/typical doc/plots
 
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/invref_ota.toml
 

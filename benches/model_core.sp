@@ -1,0 +1,113 @@
+invref core responses for the Verilog-A model parameters
+
+vsupply vdd 0 {vdd}
+vtest test_drive 0 0
+vsel sel_drive 0 0
+
+* Leaf blocks wired as the top level wires them, with its wire loads but the
+* one on VOUT, which the model's testbench carries, and the step bench's load
+* on ATEST. M6 alone draws from stage and the mirror alone from mirror.
+.subckt core_blocks vdd vin vfb vout stage mirror test sel
+xbias vdd 0 vbn vrep invref_bias
+xota vin vfb vout stage mirror 0 vbn invref_ota
+xitest vdd 0 vbn vfb drain invref_itest
+xtmux vdd 0 drain vrep atest en_i en_ib en_v en_vb invref_tmux
+xtctl vdd 0 test sel en_i en_ib en_v en_vb invref_tctl
+cvbn vbn 0 24f
+cdrain drain 0 6f
+cvrep vrep 0 6f
+cen_i en_i 0 4f
+cen_ib en_ib 0 4f
+cen_v en_v 0 4f
+cen_vb en_vb 0 4f
+catest atest 0 10f
+ratest atest 0 100meg
+cpin atest 0 1p
+.ends core_blocks
+
+* small signal: the follower closed at DC through lfeedback and open at AC,
+* each port held at AC ground by a 1 F capacitor through its probe
+vref ref 0 0.75
+rsource ref vin 5k
+vstage vdd stage 0
+vmirror vdd mirror 0
+rtest test_drive test 10k
+rsel sel_drive sel 10k
+xac vdd vin vfb vout stage mirror test sel core_blocks
+lfeedback vout vfb 1e6
+vprobe_inp vin hold_inp dc 0 ac 0
+chold_inp hold_inp 0 1
+vprobe_inn vfb hold_inn dc 0 ac 0
+chold_inn hold_inn 0 1
+vprobe_x1 xac.xota.x1 hold_x1 dc 0 ac 0
+chold_x1 hold_x1 0 1
+vprobe_out vout hold_out dc 0 ac 0
+chold_out hold_out 0 1
+imirror 0 xac.xota.d3 dc 0 ac 0
+
+* DC laws of M6 and of the mirror: x1, d3 and out forced, their levels set to
+* the rest point above, then x1 and d3 swept in turn
+rtest_forced test_drive test_forced 10k
+rsel_forced sel_drive sel_forced 10k
+vstage_forced vdd stage_forced 0
+vmirror_forced vdd mirror_forced 0
+xforced vdd in_forced out_forced out_forced stage_forced mirror_forced test_forced sel_forced core_blocks
+vin_forced in_forced 0 0.75
+vout_forced out_forced 0 0.75
+vx1_forced xforced.xota.x1 0 0.8
+vd3_forced xforced.xota.d3 0 0.8
+
+.control
+set numdgt=10
+save vprobe_inp#branch vprobe_inn#branch vprobe_x1#branch vprobe_out#branch v(xac.xota.d3) v(xac.xota.x1) v(vout) vstage#branch vmirror#branch vstage_forced#branch vmirror_forced#branch
+op
+let vx1 = v(xac.xota.x1)
+let vd3 = v(xac.xota.d3)
+let vout = v(vout)
+let i5 = i(vmirror)
+let i7 = i(vstage)
+echo "vx1 = $&vx1" > rest.txt
+echo "vd3 = $&vd3" >> rest.txt
+echo "vout = $&vout" >> rest.txt
+echo "i5 = $&i5" >> rest.txt
+echo "i7 = $&i7" >> rest.txt
+let x1_low = vx1 - 0.3
+let x1_high = vx1 + 0.15
+let d3_low = vd3 - 0.15
+let d3_high = vd3 + 0.15
+set x1_low = $&x1_low
+set x1_high = $&x1_high
+set d3_low = $&d3_low
+set d3_high = $&d3_high
+alter @vx1_forced[dc] = $&vx1
+alter @vd3_forced[dc] = $&vd3
+alter @vout_forced[dc] = $&vout
+alter @vin_forced[dc] = $&vout
+
+* one AC run a driven port
+alter @vprobe_inp[acmag] = 1
+ac dec 20 1k 1g
+wrdata ac_inp.txt vprobe_inp#branch vprobe_inn#branch vprobe_x1#branch vprobe_out#branch
+alter @vprobe_inp[acmag] = 0
+alter @vprobe_inn[acmag] = 1
+ac dec 20 1k 1g
+wrdata ac_inn.txt vprobe_inp#branch vprobe_inn#branch vprobe_x1#branch vprobe_out#branch
+alter @vprobe_inn[acmag] = 0
+alter @vprobe_x1[acmag] = 1
+ac dec 20 1k 1g
+wrdata ac_x1.txt vprobe_inp#branch vprobe_inn#branch vprobe_x1#branch vprobe_out#branch
+alter @vprobe_x1[acmag] = 0
+alter @vprobe_out[acmag] = 1
+ac dec 20 1k 1g
+wrdata ac_out.txt vprobe_inp#branch vprobe_inn#branch vprobe_x1#branch vprobe_out#branch
+alter @vprobe_out[acmag] = 0
+alter @imirror[acmag] = 1
+ac dec 20 1k 1g
+wrdata ac_d3.txt v(xac.xota.d3)
+
+dc vx1_forced $x1_low $x1_high 1m
+wrdata m6.txt vstage_forced#branch
+dc vd3_forced $d3_low $d3_high 1m
+wrdata mirror.txt vmirror_forced#branch
+.endc
+.end
