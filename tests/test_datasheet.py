@@ -39,3 +39,10 @@ def test_missing_power_fails():
         datasheet.figure_of_merit(broken)
     with pytest.raises(SystemExit):
         datasheet.figure_of_merit({"ugf": broken["ugf"]})
+
+
+def test_source_names_the_model_and_the_logic():
+    drawn = ["invref_ota"]
+    assert datasheet.source_text({"figure": "model.rise_error_pct"}, {"schematic"}, drawn).startswith("model")
+    assert "RTL" in datasheet.source_text({"figure": "logic.failures"}, {"configured"}, drawn)
+    assert datasheet.source_text({"figure": "loop.ugf_mhz"}, {"schematic"}, drawn).startswith("extracted invref_ota")

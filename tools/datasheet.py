@@ -18,8 +18,18 @@ def rows_of(config_paths):
     return rows, drawn
 
 
-def source_text(netlists, drawn):
+SOURCES = {
+    "model": "model against extracted invref_ota, other blocks schematic",
+    "logic": "RTL and routed netlist of invref_tctl",
+    "flow": "routed invref_tctl",
+}
+
+
+def source_text(row, netlists, drawn):
     """signoff calls a run "schematic" while any block is one, so name the drawn blocks."""
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
     if netlists == {"schematic"} and drawn:
         return f"extracted {', '.join(drawn)}, other blocks schematic"
     return ", ".join(sorted(netlists))
@@ -76,7 +86,7 @@ def main():
                 lines.append(f"     - {found[0]:.4g}")
             else:
                 lines.append(f"     - {min(found):.4g} to {max(found):.4g}")
-        lines.append(f"     - {source_text(netlists[name], drawn)}")
+        lines.append(f"     - {source_text(row, netlists[name], drawn)}")
     lines += figure_of_merit(values)
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
