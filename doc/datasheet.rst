@@ -13,8 +13,12 @@ The core (the OTA with Cc and Rz) is drawn in Magic from the kit's device
 generators, and every figure of the buffer on this page comes from its
 extracted netlist (capacitance only) inside the whole circuit, with the bias,
 the test copy, the mux and the decoder simulated from their schematics. The
-other blocks keep their estimated wire loads. Each figure names the run that
-made it. The Verilog-A model is not built yet, so no figure comes from it.
+other blocks keep their estimated wire loads. The decoder is written in
+SystemVerilog and its subcircuit is generated from the routed netlist of the
+kit's stock standard-cell flow. A Verilog-A model of the core takes its
+parameters from block runs of the extracted core at each corner and is held
+to the transistors' settling. Each figure names the run that made it and says
+whether it comes from the extracted core, a schematic or the model.
 
 Block diagram
 -------------
@@ -95,11 +99,11 @@ With SEL high, ATEST shows a replica of vbn: one more leg of the bias mirror
 into two units of the current-source array, at the current density of M8.
 vbn itself never reaches the pin, so a meter or a tester on ATEST cannot move
 the bias of the running buffer. Entering and leaving either test mode moves
-VOUT by 35 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
+VOUT by 38 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
 tester forcing 0.6 V, and so does SEL rising under the tester (rows
 ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
-``testmode_vout_sel_rise``, four corners, extracted core, ``signoff run
-signoff/invref.toml``).
+``testmode_vout_sel_rise``, four corners, extracted core and the routed
+decoder, ``signoff run signoff/invref.toml``).
 
 Read the replica with a high-impedance meter and give it time to charge the
 meter, since only the 4 uA replica leg does (2.7 uA at slow_cold). With a
@@ -130,12 +134,193 @@ invref_ota as extracted.
 
 .. include:: results.rst
 
+The figure of merit UGF·CL/P at the end of the table sets invref against
+other buffers. At 243 to 433 MHz·pF/mW it stays within a factor of 1.8 over
+the corners, because the constant-gm bias raises the current where the
+devices are slow.
+
 The loop gain and the step response at typical come from the same benches
 (``make plots``, extracted core):
 
 .. image:: plots/loop_typical.png
 
 .. image:: plots/step_typical.png
+
+The start-up curve at typical, with a 100 ns and a 50 us supply ramp from the
+startup bench (``make plots``, extracted core):
+
+.. image:: plots/startup_typical.png
+
+Verilog-A model
+---------------
+
+model/invref.va describes the core at its pins, around its rest point, with
+the equations of the two-stage OTA. The pair delivers
+i5·tanh(gm1·vd/i5), so the first stage slews at i5/Cc. Half of that current
+reaches x1 directly and half through the mirror node d3, whose diode M3 follows
+an EKV law with the capacitance c3 at its gate, so the mirror pole slows down
+as M1 turns off on a rising step. x1 carries go1 and c1, Cc runs through Rz to
+out, and the gate-drain capacitance of M6 (cgd) couples x1 to out. M6 follows
+an EKV law of slope nvt6 around gm6 into go2 and c2, and M7 sinks a fixed i7,
+so VOUT falls at most at i7/(CL + Cc). The 5 kOhm source sees cin at inp, of
+which cpair couples through the tail to inn. The model uses continuous-time
+constructs only and is compiled by OpenVAF.
+
+The model bench (``python3 -m invref.model``) measures every parameter at each
+corner on the extracted core inside the leaf blocks, with one operating point,
+five AC runs and two DC sweeps (benches/model_core.sp), and fits them to the
+model's own small-signal equations (invref/extract.py). It then runs the step
+of the step bench on the model and on the transistors, and compares the 1 %
+settling of both edges. Parameters pass only through files of the same run.
+
+.. list-table:: Model against transistors, ``signoff run signoff/invref.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Rise, model / transistors (ns)
+     - Fall, model / transistors (ns)
+     - Rise error (%)
+     - Fall error (%)
+     - UGF, model / core responses (MHz)
+     - PM, model / core responses (deg)
+   * - typical
+     - 13.00 / 12.37
+     - 13.63 / 13.51
+     - +5.1
+     - +0.8
+     - 56.2 / 56.0
+     - 62.5 / 61.4
+   * - slow_hot
+     - 13.44 / 12.99
+     - 15.10 / 15.01
+     - +3.4
+     - +0.6
+     - 45.4 / 45.2
+     - 67.2 / 66.1
+   * - slow_cold
+     - 14.92 / 14.11
+     - 16.46 / 16.42
+     - +5.7
+     - +0.2
+     - 48.2 / 47.9
+     - 65.6 / 64.7
+   * - fast_cold
+     - 11.57 / 10.85
+     - 15.64 / 15.62
+     - +6.6
+     - +0.2
+     - 69.5 / 69.4
+     - 57.6 / 56.4
+
+The locked rows ``model_rise`` and ``model_fall`` allow ±15 %. The model rises
+about 0.6 ns late at every corner, most likely because it leaves out the tail
+node (about 54 fF at typical); the fall agrees within 1 %. The UGF and phase
+margin columns compare the loop computed from the model's equations with the
+loop computed from the core's measured port responses; the loop bench itself
+gives 55.7 MHz and 61.2 deg at typical.
+
+.. list-table:: Model parameters, ``signoff run signoff/invref.toml``, extracted core
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - gm1 (uS)
+     - 391
+     - 335
+     - 358
+     - 458
+   * - go1 (uS)
+     - 20.9
+     - 21.5
+     - 18.5
+     - 20.8
+   * - c1 (fF)
+     - 912
+     - 885
+     - 885
+     - 951
+   * - gm3 (uS) / c3 (fF)
+     - 545 / 413
+     - 500 / 399
+     - 483 / 391
+     - 606 / 433
+   * - Cc (fF) / Rz (ohm)
+     - 769 / 690
+     - 845 / 759
+     - 844 / 753
+     - 693 / 624
+   * - gm6 (mS)
+     - 4.81
+     - 4.33
+     - 4.32
+     - 5.50
+   * - go2 (uS) / c2 (fF)
+     - 90.0 / 340
+     - 98.0 / 355
+     - 90.4 / 350
+     - 91.5 / 328
+   * - cin (fF)
+     - 56.4
+     - 56.8
+     - 54.2
+     - 56.8
+   * - i5 / i7 (uA)
+     - 60.7 / 219
+     - 68.5 / 246
+     - 39.3 / 149
+     - 55.2 / 201
+
+From these parameters Rz·gm6 comes to 3.32, 3.29, 3.25 and 3.43 at the four
+corners, inside the window from 1 to 1 + C2/Cc (3.8 to 4.4 with C2 taken as
+c2 plus the 2 pF load). The GBW gm1/(2π·Cc) is 81, 63, 67 and 105 MHz, close
+to the 80 MHz and 65 MHz of the plan's budget, and its spread is mostly that
+of the passive corners.
+
+Test-control logic
+------------------
+
+rtl/invref_tctl.sv decodes TEST and SEL into the four enables of the test mux.
+flow/run.sh takes it through the kit's stock OpenROAD flow (platform
+ihp-sg13g2) to a routed block of ten cells: four gates and six port buffers.
+A virtual clock of 10 ns with 2 ns of input and output delay times the
+TEST/SEL-to-enable paths at the slow and fast corners with a 5 % derate, and
+the script fails if any path is untimed or a slack is infinite.
+tools/tctl_spice.py writes circuits/invref_tctl.spice from the flow's final
+netlist, and the sign-off checks that the committed file equals the one just
+built, so every simulation of the whole circuit runs the routed decoder.
+
+.. list-table:: Logic and flow, ``signoff run signoff/invref.toml``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Bench failures, RTL and routed netlist (201 checks each)
+     - 0
+     - 0
+   * - Unknown outputs from power-up
+     - 0
+     - 0
+   * - Routing and DRC violations
+     - 0
+     - 0
+   * - Worst setup slack (slow corner, TEST to en_i)
+     - 5.30 ns
+     - ≥ 0
+   * - Worst hold slack (fast corner, SEL to en_i)
+     - 0.70 ns
+     - ≥ 0
+
+The Icarus testbench runs every sequence of three input states, which covers
+each change of one input with the other high or low, and the reset test holds
+TEST low from power-up with SEL unknown, floating, low and high. The kit's
+full DRC deck runs on the flow's GDS with its density rules off, because a
+140 um block with ten cells can't meet the global densities alone; density is
+left to the chip, where fill is added (doc/notes, density rules on the
+decoder's layout).
 
 Layout
 ------
@@ -337,6 +522,13 @@ is missed. A longer pair or M6 costs more phase margin than it gives in gain
 
 The unity-gain frequency is 44.9 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row (doc/notes, UGF stretch).
+
+At the bottom of the input range (0.65 V) at slow_hot, M5 sits only 0.25 mV
+above its saturation voltage against the 50 mV that the plan asked for
+(``headroom_bottom``, extracted core). The loop gain at 0.65 V still holds at
+58.5 dB there and the settling rows hold, but the tail loses output resistance,
+so the common-mode rejection is lower at that corner. A wider current-source
+unit would mend it (doc/notes, tail headroom).
 
 The vbn readout needs a dwell of up to 30 us with a 100 pF meter (Test mode,
 above).

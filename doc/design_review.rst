@@ -74,22 +74,30 @@ First review
      - medium
      - A virtual clock with input and output delays, and a flow script that
        fails where no path is timed.
-     - *pending*: the synthesized decoder and its flow are not built yet
-       (``flow_setup_slack``, ``flow_hold_slack``).
+     - ``flow_setup_slack`` (5.30 ns, slow corner) and ``flow_hold_slack``
+       (0.70 ns, fast corner) of ``signoff run signoff/invref.toml``, with all
+       32 TEST/SEL-to-enable checks timed; flow/run.sh fails on an untimed
+       path or an infinite slack, and its tests hold an unconstrained
+       report.
    * - 7
      - Near 55 deg of phase margin, dropping the mirror pole from the model
        moves the rising settling by 28 %.
      - medium
      - The model carries the mirror pole; the phase margin is held at 60 deg
        or more where it can be.
-     - *pending*: the Verilog-A model is not built yet (``model_rise``,
-       ``model_fall``).
+     - ``model_rise`` and ``model_fall`` at every corner (+3.4 to +6.6 % and
+       +0.2 to +0.8 %, ``signoff run signoff/invref.toml``). A model with a
+       linear mirror missed the rise by -20 to -23 % at the slow corners, so
+       M3 follows an EKV law in the model (doc/notes, rising edge too fast
+       at the slow corners).
    * - 8
      - The whole run was estimated at 50 CPU-minutes.
      - low
      - Keep the 50 us start-up the longest transient and aim faults at short
        benches.
-     - ``.ci/run`` prints the duration of the run.
+     - ``.ci/run`` prints the duration of the run. With the model, the
+       logic and the flow, ``signoff run signoff/invref.toml`` took 6 min 40 s
+       on 8 cores (31 CPU-minutes).
 
 Second review
 -------------

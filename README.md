@@ -13,7 +13,7 @@ invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4
                  vbn │                                         │
            ┌─────────┴──┐ drain ┌─────────────┐                │
            │invref_itest├──────►│ invref_tmux ├──► ATEST       │
-           │ 3 units +  │  vbn─►│ two TGs     │                │
+           │ 3 units +  │ vrep─►│ two TGs     │                │
            │ cascode    │       └──────▲──────┘                │
            └────────────┘              │ enables               │
            TEST, SEL ────────►┌────────┴────┐                  │
@@ -26,7 +26,7 @@ The loop closes outside the macro: VFB is tied to VOUT at the load.
 
 ## Results
 
-Worst figure over the four corners of the specification (typical, slow_hot, slow_cold, fast_cold), made by `signoff run signoff/invref.toml` (the run CI makes). The core (invref_ota with Cc and Rz) is drawn, and every figure below comes from its extracted netlist inside the whole circuit, with the other blocks as schematics. The Verilog-A model is not built yet. The per-corner table is in doc/datasheet.rst.
+Worst figure over the four corners of the specification (typical, slow_hot, slow_cold, fast_cold), made by `signoff run signoff/invref.toml` (the run CI makes), which ends SIGNOFF PASS. The core (invref_ota with Cc and Rz) is drawn, and every circuit figure below comes from its extracted netlist inside the whole circuit, with the bias, copy and mux as schematics and the decoder as the routed netlist of the stock flow. The model row compares the Verilog-A model, with parameters measured on the extracted core at the same corner, against the transistors. The per-corner table is in doc/datasheet.rst.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -43,29 +43,36 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 | Start-up after the supply ramp | ≤ 10 us | 2.52 us | slow_cold, 100 ns ramp | extracted core |
 | PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.6 dB | slow_hot | extracted core |
 | Unity-gain frequency (stretch) | ≥ 50 MHz | 44.9 MHz, missed | slow_hot | extracted core |
-| Model settling against transistors | within ±15 % | not built | | model |
+| Model 1 % settling against transistors, rising | within ±15 % | +6.6 % | fast_cold | model against extracted core |
+| Model 1 % settling against transistors, falling | within ±15 % | +0.8 % | typical | model against extracted core |
+| Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL and routed netlist |
+| Decoder routing and DRC violations | 0 | 0 | | routed decoder |
+| Decoder setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 5.30 and 0.70 ns | slow, fast | routed decoder |
 
-The drawn core measures 5359 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`). Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+The figure of merit UGF·CL/P with the 2 pF load is 305 MHz·pF/mW at typical and 243 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5359 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). Rows still open, with their reasons, are listed in signoff/pending, which CI prints: three stretch rows and the kickback record of the model.
 
 ## Getting started
 
-The project needs ngspice 45, Magic, KLayout's Python module (klayout.db), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification at every corner; only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. On a fresh machine, these two commands set up the Python packages (numpy, scipy, matplotlib, pytest) and do the work:
+The project needs ngspice 45, OpenVAF, Magic, KLayout and its Python module (klayout.db), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification at every corner; only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. On a fresh machine, these two commands set up the Python packages (numpy, scipy, matplotlib, pytest) and do the work:
 
 ```
 make typical    # the whole circuit at the typical corner, printing its table
 make test       # builds the gm/ID tables and passes the tests
 ```
 
-`make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -j4 crossings` runs the corners outside the signed-off four, `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
+`make all` also compiles the Verilog-A model (build/model/invref.osdi) and runs the decoder through the stock flow (`make flow`, into build/flow), whose final netlist gives circuits/invref_tctl.spice. `make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -j4 crossings` runs the corners outside the signed-off four, `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make -j2 kickback` the kickback sequences on the model and the transistors, `make logic` the decoder's testbench alone, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and the top level invref.spice |
+| circuits/ | one SPICE subcircuit a block, hand-written but for the generated invref_tctl.spice, and the top level invref.spice |
 | layout/ | the Magic script that draws the core |
-| benches/ | plain ngspice testbenches, one a figure group |
-| invref/ | measurements (settling, start-up) and gm/ID table lookup |
+| model/ | the Verilog-A model of the core and its wrapper as the top level |
+| rtl/ | the decoder in SystemVerilog |
+| flow/ | the stock-flow script of the decoder, its configuration and constraints |
+| benches/ | plain ngspice testbenches, one a figure group, and the decoder's Icarus testbench in benches/logic/ |
+| invref/ | measurements (settling, start-up, kickback), model parameter extraction and the model, logic and flow commands |
 | tools/ | gm/ID table builder, sizing script, kit-rule check, layout fix and picture, mismatch summary, datasheet table and plots |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
