@@ -412,7 +412,8 @@ Corners that the ranges allow besides the four above were run once with
 ``make -j4 crossings`` (extracted core). Every binding row holds there,
 including the DC gain at 1.08 V and 105 C with the low passives, where the
 constant-gm bias runs its highest current. The last column is the largest move
-of VOUT in any of the test-mode cases.
+of VOUT in any of the test-mode cases, rerun with the routed decoder
+(``make -j3 crossings CROSSING_BENCHES=testmode``).
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +437,7 @@ of VOUT in any of the test-mode cases.
      - 36.9
      - -0.14
      - -0.99
-     - 0.036
+     - 0.039
    * - ff, 1.08 V, 105 C, high passives
      - 45.9
      - 65.0
@@ -466,7 +467,7 @@ of VOUT in any of the test-mode cases.
      - 37.3
      - -0.37
      - -0.86
-     - 0.033
+     - 0.035
    * - ff, 1.08 V, -40 C, low passives
      - 66.3
      - 56.3
