@@ -279,6 +279,32 @@ c2 plus the 2 pF load). The GBW gm1/(2π·Cc) is 81, 63, 67 and 105 MHz, close
 to the 80 MHz and 65 MHz of the plan's budget, and its spread is mostly that
 of the passive corners.
 
+Kickback
+--------
+
+The ADC kicks VOUT at every sample. We assume 40 MS/s, so each kick has one
+25 ns window to recover, and a packet of 10, 30 or 100 fC drawn through a
+transmission gate of kit devices into a capacitor that is reset between
+samples (benches/adc_sampler.spice). ``make -j2 kickback`` runs 4000 samples
+on the model at the four corners and the three input levels, and 20 samples on
+the transistors (extracted core in the whole circuit) at typical and slow_hot.
+Its record follows; the tables are generated from those runs.
+
+.. include:: kickback_summary.rst
+
+The two sets agree within 15 % in peak and recovery and within 2 uV in
+residual at every level of both corners. A review of the first circuit found
+peaks of 28 to 30 mV, recovery in 15 to 18.5 ns and residuals of 8 uV or less
+with 100 fC kicks. The peaks here are 21 to 25 mV, because the packet now
+passes through the sampler's own resistance (1 to 6.5 kOhm) and the re-centred
+core has more bandwidth; recovery (15 to 18 ns) and residual (at most 6.7 uV,
+model, slow_cold) are of the same order. Every kick is back within 0.1 mV
+before the next sample, and no sequence drifts.
+
+.. image:: plots/kickback_residual_charge.png
+
+.. image:: plots/kickback_residual_histogram.png
+
 Test-control logic
 ------------------
 

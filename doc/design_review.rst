@@ -276,6 +276,59 @@ within 2.8 us at both ramps. Three findings remain.
        0.6 us.
      - Documentation only.
 
+Review findings on the model, the logic and the figure of merit
+---------------------------------------------------------------
+
+The review of the first circuit also set three conditions for the model and
+the datasheet, which are kept here with the runs that meet them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - On 100 fC kicks every 25 ns the transistors peaked at 28 to 30 mV,
+       recovered within 0.1 mV in 15 to 18.5 ns and left 8 uV or less at the
+       next sample. A model that misses these by more than 15 % (peak,
+       recovery) or 2 uV (residual) can't stand in for the transistors in
+       long sequences.
+     - medium
+     - The model carries the slew limits of I5 and I7, the mirror pole with
+       an EKV law for M3 and an EKV law for M6, with parameters from block
+       runs of the extracted core.
+     - ``make -j2 kickback``: 20 kicks on the transistors beside the model at
+       typical and slow_hot, three input levels. Peaks agree within 2.7 %,
+       recovery within 3.2 % and residuals within 1.3 uV (datasheet,
+       Kickback). 4000-kick sequences on the model at the four corners are
+       recorded, not gated.
+   * - 17
+     - The test-mode rows ran on a hand-written decoder, so the routed
+       decoder's own delays and port buffers were never seen by the mux and
+       VOUT.
+     - low
+     - circuits/invref_tctl.spice is generated from the flow's final netlist,
+       and the sign-off checks that the committed file equals the one just
+       built.
+     - ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
+       ``testmode_vout_sel_rise`` at every corner of ``signoff run
+       signoff/invref.toml`` (38 uV at most), the ``rebuilt`` check, and the
+       test-mode crossings on the routed decoder (44 uV at most).
+   * - 18
+     - The datasheet gave no figure of merit, so a user could not set invref
+       against other buffers. The chapter's OTA on the same benches had a
+       UGF·CL/P 1.2 to 1.4 times that of the first circuit.
+     - low
+     - The power bench runs at every corner (stretch row ``power_corners``)
+       and the datasheet table gives UGF·CL/P beside it.
+     - ``signoff run signoff/invref.toml``: 305, 243, 433 and 376
+       MHz·pF/mW at typical, slow_hot, slow_cold and fast_cold (datasheet,
+       Results).
+
 Predictions against simulation
 ------------------------------
 
