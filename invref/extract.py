@@ -6,6 +6,8 @@ import re
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
+from invref import measure
+
 # ports of the admittance matrix, in the order of the block bench's probes
 PORTS = ["inp", "inn", "x1", "out"]
 INP, INN, X1, OUT = range(4)
@@ -44,25 +46,10 @@ class ExtractError(Exception):
 
 def read_ac(path, count):
     """Read an ngspice wrdata file of `count` complex vectors: frequency and columns."""
-    if not os.path.isfile(path):
-        raise ExtractError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3 * count:
-                raise ExtractError(f"{path}:{number}: {len(fields)} fields, expected {3 * count}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ExtractError(f"{path}:{number}: not a number") from None
-    if len(rows) < 10:
-        raise ExtractError(f"{path}: {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ExtractError(f"{path}: non-finite value")
+    try:
+        data = measure.read_table(path, 3 * count, 10)
+    except measure.MeasureError as error:
+        raise ExtractError(str(error)) from None
     frequency = data[:, 0]
     if np.any(data[:, 0::3] != frequency[:, None]):
         raise ExtractError(f"{path}: the vectors do not share one frequency axis")

@@ -12,8 +12,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file as one time axis and `columns` signals."""
+def read_table(path, width, least_rows):
+    """Read an ngspice wrdata file as a finite array of rows of `width` numbers."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     rows = []
@@ -22,17 +22,23 @@ def read_wrdata(path, columns):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 * columns:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+            if len(fields) != width:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(rows) < 3:
+    if len(rows) < least_rows:
         raise MeasureError(f"{path}: {len(rows)} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
+    return data
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file as one time axis and `columns` signals."""
+    data = read_table(path, 2 * columns, 3)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
