@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -41,6 +42,16 @@ def test_missing_or_garbled_counts_fail(text):
         logic.read_counts(text, "case")
 
 
+def patched_rtl(patch, folder):
+    """A copy of the RTL with a deliberate test bug applied."""
+    copy = folder / logic.RTL
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / logic.RTL, copy)
+    with open(patch) as handle:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(folder)], stdin=handle, check=True)
+    return str(copy)
+
+
 # the testbench on known designs
 
 def test_rtl_passes(tmp_path):
@@ -56,14 +67,16 @@ def test_netlist_passes(tmp_path):
 
 def test_swapped_sel_fails_every_test_mode_check(tmp_path):
     # 2 reset checks and the 96 of the 192 sequence steps with TEST high
-    counts = logic.simulate("rtl", [BENCH, str(CASES / "logic/sel_swapped.sv")], str(tmp_path))
+    rtl = patched_rtl(ROOT / "tests/faults/sel_polarity.patch", tmp_path / "copy")
+    counts = logic.simulate("rtl", [BENCH, rtl], str(tmp_path))
     assert counts["failures"] == 98
     assert counts["unknown_outputs"] == 0
 
 
 def test_unknown_enable_at_reset_is_counted(tmp_path):
     # five reset checks have TEST low with SEL unknown or open
-    counts = logic.simulate("rtl", [BENCH, str(CASES / "logic/x_pessimistic.sv")], str(tmp_path))
+    rtl = patched_rtl(CASES / "logic/x_pessimistic.patch", tmp_path / "copy")
+    counts = logic.simulate("rtl", [BENCH, rtl], str(tmp_path))
     assert counts["unknown_outputs"] == 5
     assert counts["failures"] == 5
 
