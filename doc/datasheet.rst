@@ -375,7 +375,9 @@ Mismatch
 --------
 
 Thirty fixed-seed mismatch samples at typical, extracted core
-(``make mismatch``):
+(``make mismatch``, run with the hand-written decoder that the routed one
+replaced; both hold the mux enables at the same rails in these DC and
+small-signal runs, and the mismatch runs were not repeated):
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +441,8 @@ Corners that the ranges allow besides the four above were run once with
 including the DC gain at 1.08 V and 105 C with the low passives, where the
 constant-gm bias runs its highest current. The last column is the largest move
 of VOUT in any of the test-mode cases, rerun with the routed decoder
-(``make -j3 crossings CROSSING_BENCHES=testmode``).
+(``make -j3 crossings CROSSING_BENCHES=testmode``). The other columns come
+from the earlier run with the hand-written decoder and were not repeated.
 
 .. list-table::
    :header-rows: 1
