@@ -2,19 +2,20 @@ invref headroom at the ends of the input range
 .include circuits/invref.spice
 
 vsupply vdd 0 {vdd}
+ven en vdd 0
 vtest test 0 0
 vsel sel 0 0
 
-.subckt rest_buffer vdd test sel vout level=0.75
+.subckt rest_buffer vdd en test sel vout level=0.75
 vref ref 0 {level}
 rsource ref vin 5k
-xdut vdd 0 vin vout vout test sel atest invref
+xdut vdd 0 vin vout vout en test sel atest invref
 cload vout 0 2p
 ratest atest 0 100meg
 .ends rest_buffer
 
-xlow vdd test sel out_low rest_buffer level=0.65
-xhigh vdd test sel out_high rest_buffer level=0.85
+xlow vdd en test sel out_low rest_buffer level=0.65
+xhigh vdd en test sel out_high rest_buffer level=0.85
 
 * Replicas of one finger of M5, M2 and M6, driven by voltage-controlled
 * sources from the buffer's own nodes, so they read each device's saturation

@@ -16,8 +16,9 @@ vsel sel_drive 0 0
 vref ref 0 {level}
 rsource ref vin 5k
 rtest test_drive test 10k
+ren vdd en 10k
 rsel sel_drive sel 10k
-xdut vdd 0 vin vfb vout test sel atest invref
+xdut vdd 0 vin vfb vout en test sel atest invref
 cload vout 0 2p
 ratest atest 0 100meg
 cpin atest 0 1p

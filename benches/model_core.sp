@@ -7,19 +7,21 @@ vsel sel_drive 0 0
 * Leaf blocks wired as the top level wires them, with its wire loads but the
 * one on VOUT, which the model's testbench carries, and the step bench's load
 * on ATEST. M6 alone draws from stage and the mirror alone from mirror.
-.subckt core_blocks vdd vin vfb vout stage mirror test sel
-xbias vdd 0 vbn vrep invref_bias
-xota vin vfb vout stage mirror 0 vbn invref_ota
+.subckt core_blocks vdd vin vfb vout stage mirror en test sel
+xbias vdd 0 vbn vrep pd pd_b en_vb invref_bias
+xota vin vfb vout stage mirror 0 vbn pd_b invref_ota
 xitest vdd 0 vbn vfb drain invref_itest
 xtmux vdd 0 drain vrep atest en_i en_ib en_v en_vb invref_tmux
-xtctl vdd 0 test sel en_i en_ib en_v en_vb invref_tctl
+xtctl vdd 0 en test sel en_i en_ib en_v en_vb pd pd_b invref_tctl
 cvbn vbn 0 24f
 cdrain drain 0 6f
 cvrep vrep 0 6f
 cen_i en_i 0 4f
 cen_ib en_ib 0 4f
 cen_v en_v 0 4f
-cen_vb en_vb 0 4f
+cen_vb en_vb 0 8f
+cpd pd 0 6f
+cpd_b pd_b 0 8f
 catest atest 0 10f
 ratest atest 0 100meg
 cpin atest 0 1p
@@ -32,8 +34,9 @@ rsource ref vin 5k
 vstage vdd stage 0
 vmirror vdd mirror 0
 rtest test_drive test 10k
+ren vdd en 10k
 rsel sel_drive sel 10k
-xac vdd vin vfb vout stage mirror test sel core_blocks
+xac vdd vin vfb vout stage mirror en test sel core_blocks
 lfeedback vout vfb 1e6
 vprobe_inp vin hold_inp dc 0 ac 0
 chold_inp hold_inp 0 1
@@ -48,10 +51,11 @@ imirror 0 xac.xota.d3 dc 0 ac 0
 * DC laws of M6 and of the mirror: x1, d3 and out forced, their levels set to
 * the rest point above, then x1 and d3 swept in turn
 rtest_forced test_drive test_forced 10k
+ren_forced vdd en_forced 10k
 rsel_forced sel_drive sel_forced 10k
 vstage_forced vdd stage_forced 0
 vmirror_forced vdd mirror_forced 0
-xforced vdd in_forced out_forced out_forced stage_forced mirror_forced test_forced sel_forced core_blocks
+xforced vdd in_forced out_forced out_forced stage_forced mirror_forced en_forced test_forced sel_forced core_blocks
 vin_forced in_forced 0 0.75
 vout_forced out_forced 0 0.75
 vx1_forced xforced.xota.x1 0 0.8

@@ -20,8 +20,9 @@ vsel sel_drive 0 pulse(0 {vdd} 1u 1n 1n 100u 200u)
 vref ref 0 0.75
 rsource ref vin 5k
 rtest test_drive test 10k
+ren vdd en 10k
 rsel sel_drive sel 10k
-xdut vdd 0 vin vout vout test sel atest invref
+xdut vdd 0 vin vout vout en test sel atest invref
 cload vout 0 2p
 .ends buffer
 

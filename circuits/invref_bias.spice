@@ -1,6 +1,6 @@
 * invref_bias: constant-gm beta multiplier with start-up, sources ibias into the OTA's M8
 
-.subckt invref_bias vdd vss ibias vrep
+.subckt invref_bias vdd vss ibias vrep pd pd_b en_vb
 
 * multiplier core, K = 8
 xm1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA at the current density and length of the OTA pair, so gm1 tracks 1/RB
@@ -27,13 +27,27 @@ xm5 ibias vp vdd vdd sg13_lv_pmos w=64u l=4u ng=32 ; twice xm4, 10 uA into M8
 * at vbn and a meter on ATEST loads only this leg. At 4 uA the 10 MOhm meter
 * moves vrep by about 1 mV. The leg keeps the 2 um finger of xm5: with 3.2 um
 * fingers vrep sat 3.5 mV low at typical.
-xm9 vrep vp vdd vdd sg13_lv_pmos w=25.6u l=4u ng=13 ; 4 uA, 0.4 of xm5
+xm9 rep vp vdd vdd sg13_lv_pmos w=25.6u l=4u ng=13 ; 4 uA, 0.4 of xm5
 xm10 vrep vrep vss vss sg13_lv_nmos w=4u l=5u ng=2 ; two units, diode
 
+* The leg runs only while the readout is selected, which saves its 4 uA in
+* the normal mode. The switch sits on the drain side, so its drop only takes
+* VDS from xm9 and leaves the mirrored current alone.
+xs9 rep en_vb vrep vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs10 vrep en_vb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+
 * start-up
-xm6 x vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
-xm7 x vn vss vss sg13_lv_nmos w=1u l=1u ; pulls x low once vn is up
-xm8 vp x vn vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vn while x is high
+xm6 x pd vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
+xm7 x vn vss vss sg13_lv_nmos w=0.15u l=1u ; pulls x low once vn is up
+xm8 vp x vss vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vss while x is high
+
+* power-down: mirror gates to vdd, NMOS gates and the kick to vss
+* Minimum devices at L = 0.5 um leak under 1 nA each in the normal mode.
+xs1 vp pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xs2 vn pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xs3 vc pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xs4 ibias pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xs5 x pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * estimated wire loads, 2 fF per 10 um of route
 cw_vn vn vss 6f
@@ -42,5 +56,6 @@ cw_vc vc vss 4f
 cw_nd nd vss 2f
 cw_x x vss 2f
 cw_vrep vrep vss 4f
+cw_rep rep vss 2f
 
 .ends invref_bias

@@ -1,6 +1,6 @@
 * invref_ota: two-stage Miller OTA, the drawn core of the buffer
 
-.subckt invref_ota inp inn out vdd vdd1 vss ibias
+.subckt invref_ota inp inn out vdd vdd1 vss ibias pd_b
 
 * input pair
 * Short L keeps Cgs small against the 5 kOhm source of VIN. The bias reference
@@ -22,6 +22,11 @@ xm7 out ibias vss vss sg13_lv_nmos w=200u l=5u ng=100 ; 100 units, 200 uA second
 * VDS that the DC gain at 1.08 V and 105 C depends on. L = 0.3 um keeps its
 * gate, most of C1, small for the phase margin at fast_cold.
 xm6 out x1 vdd vdd sg13_lv_pmos w=576u l=0.3u ng=64 ; gm/ID 22.5, gm6 4.5 mS
+
+* power-down
+* With pd_b low this holds x1 at vdd, so M6 stays off while the bias is down.
+* Minimum width at L = 0.5 um: it leaks under 1 nA off and adds about 1 fF to x1.
+xm9 x1 pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * compensation, bottom plate (MINUS) of Cc on xz
 xrz x1 xz vss rppd w=1u l=2.41u b=0 ; 693 ohm, Rz*gm6 at 0.97 of its window top at slow_hot, where it comes nearest

@@ -146,7 +146,47 @@ def testmode_figures(folder):
     }
 
 
-BENCHES = {"step": step_figures, "startup": startup_figures, "testmode": testmode_figures}
+def crossing(time, signal, level, after, rising):
+    """First time after `after` that the signal crosses `level` in the given direction."""
+    above = signal > level
+    if rising:
+        found = np.flatnonzero(~above[:-1] & above[1:] & (time[1:] > after))
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:] & (time[1:] > after))
+    if not len(found):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    k = int(found[0])
+    share = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
+WAKE_QUIET = 1e-6
+
+
+def wake_time(time, enable, output, band, quiet):
+    """Time from EN rising through half its high level to the last exit of the
+    output from the band around its value 10 ns before EN falls again."""
+    level = 0.5 * float(enable.max())
+    rise = crossing(time, enable, level, time[0], True)
+    fall = crossing(time, enable, level, rise, False)
+    end = fall - 10e-9
+    if end - rise <= quiet:
+        raise MeasureError("EN is high for less than the quiet window")
+    window = (time >= rise) & (time <= end)
+    final = value_at(time, output, end)
+    exit_time = last_exit(time[window], output[window], final, band)
+    if exit_time is not None and exit_time > end - quiet:
+        raise MeasureError(f"still outside the band at {exit_time:g} s, within {quiet:g} s of EN falling")
+    return 0.0 if exit_time is None else exit_time - rise
+
+
+def wake_figures(folder):
+    time, (enable, output) = read_wrdata(os.path.join(folder, "wake.txt"), 2)
+    return {"wake_us": wake_time(time, enable, output, STEP_BAND, WAKE_QUIET) * 1e6}
+
+
+BENCHES = {"step": step_figures, "startup": startup_figures, "testmode": testmode_figures,
+           "wake": wake_figures}
 
 
 def main(argv=None):

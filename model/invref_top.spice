@@ -1,5 +1,5 @@
 * invref top level with the Verilog-A model in place of the circuit, parameters from a .param line
-.subckt invref vdd vss vin vfb vout test sel atest
+.subckt invref vdd vss vin vfb vout en test sel atest
 ncore vin vfb vout vss invref_core
 * estimated wire load of the top level
 cvout vout vss 10f

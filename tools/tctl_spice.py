@@ -7,7 +7,7 @@ import re
 import sys
 from collections import Counter
 
-PORTS = ("vdd", "vss", "test", "sel", "en_i", "en_ib", "en_v", "en_vb")
+PORTS = ("vdd", "vss", "en", "test", "sel", "en_i", "en_ib", "en_v", "en_vb", "pd", "pd_b")
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
