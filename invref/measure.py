@@ -163,12 +163,17 @@ def crossing(time, signal, level, after, rising):
 WAKE_QUIET = 1e-6
 
 
-def wake_time(time, enable, output, band, quiet):
-    """Time from EN rising through half its high level to the last exit of the
-    output from the band around its value 10 ns before EN falls again."""
+def enable_edges(time, enable):
+    """EN's first rise through half its high level, and its next fall."""
     level = 0.5 * float(enable.max())
     rise = crossing(time, enable, level, time[0], True)
-    fall = crossing(time, enable, level, rise, False)
+    return rise, crossing(time, enable, level, rise, False)
+
+
+def wake_time(time, enable, output, band, quiet):
+    """Time from EN rising to the last exit of the output from the band around
+    its value 10 ns before EN falls again."""
+    rise, fall = enable_edges(time, enable)
     end = fall - 10e-9
     if end - rise <= quiet:
         raise MeasureError("EN is high for less than the quiet window")
@@ -181,8 +186,13 @@ def wake_time(time, enable, output, band, quiet):
 
 
 def wake_figures(folder):
+    """Wake-up time, and how far VOUT dips below its final value on the way."""
     time, (enable, output) = read_wrdata(os.path.join(folder, "wake.txt"), 2)
-    return {"wake_us": wake_time(time, enable, output, STEP_BAND, WAKE_QUIET) * 1e6}
+    wake = wake_time(time, enable, output, STEP_BAND, WAKE_QUIET)
+    rise, fall = enable_edges(time, enable)
+    awake = (time >= rise) & (time <= fall)
+    final = value_at(time, output, fall - 10e-9)
+    return {"wake_us": wake * 1e6, "wake_dip_mv": (final - float(output[awake].min())) * 1e3}
 
 
 BENCHES = {"step": step_figures, "startup": startup_figures, "testmode": testmode_figures,
