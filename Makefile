@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/invref.toml
-BENCHES := loop step offset itest power psrr startup testmode headroom model
+BENCHES := loop step offset itest power psrr startup testmode headroom wake model
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
@@ -55,7 +55,7 @@ typical: setup layout model
 # corner a job, so make -j runs them side by side
 CROSSINGS := slow_cold_bcs fast_low_hot typical_high_hot slow_high_cold fast_low_cold \
     hot_low_tt_bcs hot_low_ss_bcs hot_low_ff_bcs
-CROSSING_BENCHES := loop step startup itest psrr testmode
+CROSSING_BENCHES := loop step startup itest psrr testmode wake
 crossings: $(CROSSINGS:%=crossing-%)
 	cat $(CROSSINGS:%=build/crossings/%.txt) > build/crossings.txt
 
@@ -114,13 +114,16 @@ kit_rules: layout
 
 # datasheet curves from the typical runs of the loop, step and start-up benches
 STARTUP_RUNS := build/signoff/invref.sim.startup/spec/startup/typical_vdd_ramp
+WAKE_RUNS := build/signoff/invref.sim.wake/spec/wake/typical_start
 plots: setup layout model
 	signoff sim $(CONFIG) loop --corner typical
 	signoff sim $(CONFIG) step --corner typical
 	signoff sim $(CONFIG) startup --corner typical
+	signoff sim $(CONFIG) wake --corner typical
 	$(PYTHON) tools/plots.py build/signoff/invref.sim.loop/spec/loop/typical \
 	    build/signoff/invref.sim.step/spec/step/typical doc/plots \
-	    --startup $(STARTUP_RUNS)_100n $(STARTUP_RUNS)_50u
+	    --startup $(STARTUP_RUNS)_100n $(STARTUP_RUNS)_50u \
+	    --wake $(WAKE_RUNS)_0 $(WAKE_RUNS)_0.75 $(WAKE_RUNS)_1.5
 
 signoff: layout model
 	signoff run $(CONFIG)

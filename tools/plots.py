@@ -1,4 +1,4 @@
-"""Datasheet curves from the typical runs of the loop, step and start-up benches."""
+"""Datasheet curves from the typical runs of the loop, step, start-up and wake benches."""
 
 import argparse
 import os
@@ -64,6 +64,22 @@ def startup_plot(fast_folder, slow_folder, path):
     figure.savefig(path, dpi=80)
 
 
+def wake_plot(folders, path):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for folder, start in zip(folders, ("from 0 V", "held at 0.75 V", "from VDD")):
+        time, (enable, output) = read_wrdata(os.path.join(folder, "wake.txt"), 2)
+        axis.plot(time * 1e6, output, label=f"VOUT {start}")
+    axis.plot(time * 1e6, enable, color="grey", linewidth=0.8, label="EN")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_xlim(0.8, 4.6)
+    axis.set_title("Wake-up from EN and power-down, typical, extracted core")
+    axis.legend(loc="upper right", fontsize=7)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("loop_run")
@@ -71,12 +87,16 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--startup", nargs=2, metavar=("FAST_RUN", "SLOW_RUN"),
                         help="start-up runs of the 100 ns and 50 us ramps")
+    parser.add_argument("--wake", nargs=3, metavar=("FROM_ZERO", "HELD", "FROM_VDD"),
+                        help="wake runs from VOUT at 0 V, held at 0.75 V and at VDD")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     loop_plot(args.loop_run, os.path.join(args.out, "loop_typical.png"))
     step_plot(args.step_run, os.path.join(args.out, "step_typical.png"))
     if args.startup:
         startup_plot(*args.startup, os.path.join(args.out, "startup_typical.png"))
+    if args.wake:
+        wake_plot(args.wake, os.path.join(args.out, "wake_typical.png"))
 
 
 if __name__ == "__main__":
