@@ -38,7 +38,7 @@ Block diagram
              │ 3 units +  │ vrep─►│ two TGs     │                │
              │ cascode    │       └──────▲──────┘                │
              └────────────┘              │ enables               │
-             TEST, SEL ────────►┌────────┴────┐                  │
+             EN, TEST, SEL ────►┌────────┴────┐                  │
                                 │ invref_tctl │                  │
                                 └─────────────┘                  │
               VSS ───────────────────────────────────────────────┘
@@ -69,6 +69,9 @@ Pins
    * - VOUT
      - output
      - buffered reference into 2 pF
+   * - EN
+     - input
+     - CMOS level of VDD; high runs the buffer, low powers the macro down
    * - TEST, SEL
      - input
      - CMOS levels of VDD; TEST low is the normal mode
@@ -76,24 +79,44 @@ Pins
      - analog
      - test readout, open while TEST is low
 
-Test mode
----------
+Modes
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - TEST
+   * - EN
+     - TEST
      - SEL
+     - Macro
      - ATEST
    * - 0
      - x
+     - x
+     - powered down, leakage only, VOUT open
      - open
    * - 1
      - 0
+     - x
+     - normal mode
+     - open
+   * - 1
+     - 1
+     - 0
+     - test mode, buffer running
      - sinks a tenth of the tail current with ATEST held at 0.6 V
    * - 1
      - 1
+     - 1
+     - test mode, buffer running
      - shows a replica of vbn, the gate voltage of the current sources
+
+The decoder takes EN beside TEST and SEL, so one block of synthesised logic
+decides every mode. With EN low every mux enable is off whatever TEST and SEL
+are, unknown levels included.
+
+Test mode
+---------
 
 With SEL high, ATEST shows a replica of vbn: one more leg of the bias mirror
 into two units of the current-source array, at the current density of M8.

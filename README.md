@@ -16,13 +16,13 @@ invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4
            │ 3 units +  │ vrep─►│ two TGs     │                │
            │ cascode    │       └──────▲──────┘                │
            └────────────┘              │ enables               │
-           TEST, SEL ────────►┌────────┴────┐                  │
+           EN, TEST, SEL ────►┌────────┴────┐                  │
                               │ invref_tctl │                  │
                               └─────────────┘                  │
             VSS ───────────────────────────────────────────────┘
 ```
 
-The loop closes outside the macro: VFB is tied to VOUT at the load.
+The loop closes outside the macro: VFB is tied to VOUT at the load. EN powers the macro down between packets: with EN low the decoder turns the bias mirror off, pulls its NMOS gates and the start-up node to VSS and the core's x1 to VDD, and opens ATEST, so the macro draws only leakage. The decoder also switches the bias's vbn replica leg, which runs only while TEST and SEL are high.
 
 ## Results
 
