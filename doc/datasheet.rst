@@ -351,17 +351,23 @@ decoder's layout).
 Layout
 ------
 
-The core measures 71.1 um by 75.3 um (5359 um2, ``invref_ota.area_um2``),
-with 598 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
+The core measures 71.1 um by 82.1 um (5843 um2, ``invref_ota.area_um2``),
+with 608 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
 from ``signoff run signoff/invref_ota.toml``, which also finds zero DRC errors
 and an LVS match. The current-source units (100 of M7, 5 of M8, 30 of M5, all
 w=2u l=5u) fill fourteen rows with a dummy at each end and a substrate tie
-under every row. The input pair sits above them in common centroid (A B B A,
-dummies at both ends), the mirror M3/M4 above the pair in its own n-well on
-vdd1, and M6 in two rows of 32 fingers in an n-well on vdd, sharing one gate
-strap. Rz and Cc sit at the right of M6. The extracted x1 carries 56 fF, of
-which 15 fF couples to out, within the 20 fF budgeted for it, and most of that
-is M6's own finger overlap.
+under every row, and a full row of dummies lies above and below them. M8 takes
+the middle row, filled out with dummy units, M7 is split into five rows below
+it and five above, and M5's three rows sit next to M8, one below and two
+above. That puts the centroid of M7 3.2 um and that of M5 3.5 um from M8's.
+The input pair sits above the array in common centroid (A B B A, dummies at
+both ends), the mirror M3/M4 above the pair in its own n-well on vdd1, and M6
+in two rows of 32 fingers in an n-well on vdd, sharing one gate strap. The
+power-down pull-up xm9 sits in the same n-well at the right end of that strap,
+its drain one via below x1, and pd_b runs up on Metal2 to a pin on the top
+edge. Rz and Cc sit at the right of M6. The extracted x1 carries 56 fF, of
+which 14.7 fF couples to out, within the 20 fF budgeted for it, and most of
+that is M6's own finger overlap.
 
 .. image:: plots/invref_ota_layout.png
 
