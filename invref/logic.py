@@ -14,7 +14,7 @@ CELLS = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
          "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v")
 COUNTS = ("checks", "failures", "unknown_outputs")
 
-# 201 checks take well under a second; this only stops a hung run
+# 1575 checks take well under a second; this only stops a hung run
 RUN_TIMEOUT_S = 120
 
 

@@ -56,29 +56,30 @@ def patched_rtl(patch, folder):
 
 def test_rtl_passes(tmp_path):
     counts = logic.simulate("rtl", [BENCH, str(ROOT / logic.RTL)], str(tmp_path))
-    assert counts == {"checks": 201, "failures": 0, "unknown_outputs": 0}
+    assert counts == {"checks": 1575, "failures": 0, "unknown_outputs": 0}
 
 
 def test_netlist_passes(tmp_path):
     cells = [os.path.join(PDK_ROOT, path) for path in logic.CELLS]
     counts = logic.simulate("netlist", [BENCH, str(CASES / "tctl/final.v"), *cells], str(tmp_path))
-    assert counts == {"checks": 201, "failures": 0, "unknown_outputs": 0}
+    assert counts == {"checks": 1575, "failures": 0, "unknown_outputs": 0}
 
 
 def test_swapped_sel_fails_every_test_mode_check(tmp_path):
-    # 2 reset checks and the 96 of the 192 sequence steps with TEST high
+    # 8 reset checks and the 384 of the 1536 sequence steps with EN and TEST high
     rtl = patched_rtl(ROOT / "tests/faults/sel_polarity.patch", tmp_path / "copy")
     counts = logic.simulate("rtl", [BENCH, rtl], str(tmp_path))
-    assert counts["failures"] == 98
+    assert counts["failures"] == 392
     assert counts["unknown_outputs"] == 0
 
 
 def test_unknown_enable_at_reset_is_counted(tmp_path):
-    # five reset checks have TEST low with SEL unknown or open
+    # 17 reset checks have SEL unknown or open: 8 in power-down, 5 with
+    # EN high and TEST low, and 4 as EN falls with TEST high
     rtl = patched_rtl(CASES / "logic/x_pessimistic.patch", tmp_path / "copy")
     counts = logic.simulate("rtl", [BENCH, rtl], str(tmp_path))
-    assert counts["unknown_outputs"] == 5
-    assert counts["failures"] == 5
+    assert counts["unknown_outputs"] == 17
+    assert counts["failures"] == 17
 
 
 def test_compile_error_fails(tmp_path):
