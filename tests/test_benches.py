@@ -29,8 +29,9 @@ def test_psrr_bench(tmp_path):
 
 
 def test_power_bench(tmp_path):
-    # 10 uA bias, 10 uA replica, 60 uA tail and 100 uA in 12 kOhm, all from 1.2 V
-    assert run_bench(tmp_path, "power")["power_mw"] == pytest.approx(1.2 * 180e-6 * 1e3, rel=1e-3)
+    # 10 uA bias, 60 uA tail and 100 uA in 12 kOhm, all from 1.2 V; the
+    # replica is off outside the vbn readout
+    assert run_bench(tmp_path, "power")["power_mw"] == pytest.approx(1.2 * 170e-6 * 1e3, rel=1e-3)
 
 
 def test_itest_bench(tmp_path):
@@ -76,3 +77,21 @@ def test_startup_bench(tmp_path, ramp, ramp_s):
     expected = tau * math.log(peak / 2e-3) if peak > 2e-3 else 0.0
     ready = measure.startup_figures(str(tmp_path))["ready_us"]
     assert ready == pytest.approx(expected * 1e6, abs=0.01)
+
+
+@pytest.mark.parametrize("start", ["0", "0.75", "1.5"])
+def test_wake_bench(tmp_path, start):
+    # With EN low the stand-ins draw nothing and leave VOUT on its capacitor,
+    # at 0.751 V after EN falls; once pd_b is up VOUT follows within the 1 ns
+    # edge of EN, at once when the capacitor holds it already.
+    figures = run_bench(tmp_path, "wake", f"start={start}")
+    assert figures["standby_ua"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fall_low_mv"] == pytest.approx(751.0, abs=0.01)
+    assert figures["fall_headroom_mv"] == pytest.approx(449.0, abs=0.01)
+    assert figures["fall_peak_ua"] == pytest.approx(170.0, abs=0.1)
+    assert figures["fall_end_ua"] == pytest.approx(0.0, abs=1e-3)
+    wake = measure.wake_figures(str(tmp_path))["wake_us"]
+    if start == "0.75":
+        assert wake == 0.0
+    else:
+        assert 0.0 < wake < 1e-3

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import tctl_spice  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PORTS_LINE = ".subckt invref_tctl vdd vss test sel en_i en_ib en_v en_vb"
+PORTS_LINE = ".subckt invref_tctl vdd vss en test sel en_i en_ib en_v en_vb pd pd_b"
 
 
 @pytest.fixture(scope="module")
@@ -26,8 +26,8 @@ def write_case(folder, netlist=None, components=None):
         verilog = verilog.replace(*netlist)
     definition = (CASES / "final.def").read_text()
     if components:
-        count = 13 + len(components)
-        definition = definition.replace("COMPONENTS 13 ;", f"COMPONENTS {count} ;")
+        count = 18 + len(components)
+        definition = definition.replace("COMPONENTS 18 ;", f"COMPONENTS {count} ;")
         definition = definition.replace("END COMPONENTS", "\n".join(components) + "\nEND COMPONENTS")
     (folder / "final.v").write_text(verilog)
     (folder / "final.def").write_text(definition)
@@ -41,12 +41,14 @@ def test_known_netlist(tmp_path, kit):
     assert PORTS_LINE in lines
     assert "3 sg13g2_fill_2" in text
     cells = [line for line in lines if line.startswith("x")]
-    assert len(cells) == 10
-    # kit order Y A B_N: en_i's gate takes SEL on A and TEST on B_N
-    assert "x_0_ net3 net1 net2 vdd vss sg13g2_nor2b_2" in cells
-    assert "x_3_ net4 net1 net2 vdd vss sg13g2_nand2b_1" in cells
-    assert "xinput1 net1 sel vdd vss sg13g2_buf_1" in cells
-    assert "xoutput6 en_vb net6 vdd vss sg13g2_buf_1" in cells
+    assert len(cells) == 15
+    # kit order Y A B C, whatever order the netlist gives the pins in: en_vb's
+    # gate takes EN on A, SEL on B and TEST on C
+    assert "x_5_ net7 net1 net2 net3 vdd vss sg13g2_nand3_1" in cells
+    assert "x_4_ net5 net2 _0_ vdd vss sg13g2_or2_1" in cells
+    assert "xinput1 net1 en vdd vss sg13g2_buf_1" in cells
+    assert "xoutput7 en_vb net7 vdd vss sg13g2_buf_1" in cells
+    assert "xoutput9 pd_b net1 vdd vss sg13g2_buf_1" in cells
     assert lines[-1] == ".ends invref_tctl"
 
 
@@ -58,10 +60,10 @@ def test_physical_cells_with_devices_are_refused(tmp_path, kit, cell):
 
 
 @pytest.mark.parametrize("netlist", [
-    ("\nendmodule", "\n assign en_v = net5;\nendmodule"),
-    ("sg13g2_and2_1 _1_", "sg13g2_and9_1 _1_"),
-    (".B(net1),\n    .X(net5)", ".B(),\n    .X(net5)"),
-    (".B(net1),\n    .X(net5)", ".X(net5)"),
+    ("\nendmodule", "\n assign en_v = net6;\nendmodule"),
+    ("sg13g2_nand3_1 _5_", "sg13g2_nand9_1 _5_"),
+    (".B(_0_),\n    .A(net2)", ".B(),\n    .A(net2)"),
+    (".B(_0_),\n    .A(net2)", ".A(net2)"),
     ("(.A(sel),", "(.A(sel) .C(sel),"),
     (" input test;", " input test;\n input spare;"),
     ("module invref_tctl", "module invref_tctl_top"),

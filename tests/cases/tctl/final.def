@@ -61,17 +61,22 @@ VIAS 14 ;
     - via6_7_2200_5000_2_1_1960_1960 + VIARULE viagen67 + CUTSIZE 900 900  + LAYERS TopMetal1 TopVia2 TopMetal2  + CUTSPACING 1060 1060  + ENCLOSURE 650 500 500 1070  + ROWCOL 2 1  ;
     - via6_7_2200_2200_1_1_1960_1960 + VIARULE viagen67 + CUTSIZE 900 900  + LAYERS TopMetal1 TopVia2 TopMetal2  + CUTSPACING 1060 1060  + ENCLOSURE 650 500 500 650  ;
 END VIAS
-COMPONENTS 13 ;
-    - _0_ sg13g2_nor2b_2 + PLACED ( 69120 52920 ) N ;
-    - _1_ sg13g2_and2_1 + PLACED ( 72480 64260 ) FS ;
-    - _2_ sg13g2_nand2_1 + PLACED ( 67200 52920 ) N ;
-    - _3_ sg13g2_nand2b_1 + PLACED ( 70080 64260 ) FS ;
-    - input1 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 59040 64260 ) FS ;
-    - input2 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 67680 49140 ) FS ;
-    - output3 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 69600 49140 ) FS ;
-    - output4 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 75360 64260 ) FS ;
-    - output5 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 79680 64260 ) FS ;
-    - output6 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 67680 45360 ) N ;
+COMPONENTS 18 ;
+    - _1_ sg13g2_inv_1 + PLACED ( 113280 71820 ) FS ;
+    - _2_ sg13g2_nand2_2 + PLACED ( 110400 68040 ) N ;
+    - _3_ sg13g2_nor2_1 + PLACED ( 111360 64260 ) FS ;
+    - _4_ sg13g2_or2_1 + PLACED ( 108960 64260 ) FS ;
+    - _5_ sg13g2_nand3_1 + PLACED ( 108000 68040 ) N ;
+    - _6_ sg13g2_inv_1 + PLACED ( 113280 64260 ) FS ;
+    - input1 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 118080 71820 ) FS ;
+    - input2 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 96000 64260 ) FS ;
+    - input3 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 96480 68040 ) N ;
+    - output4 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 118080 64260 ) FS ;
+    - output5 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 114720 64260 ) FS ;
+    - output6 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 115680 71820 ) FS ;
+    - output7 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 113280 68040 ) N ;
+    - output8 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 115200 68040 ) N ;
+    - output9 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 118080 68040 ) N ;
     - FILLER_0_0 sg13g2_fill_2 + SOURCE DIST + PLACED ( 20160 22680 ) N ;
     - FILLER_0_10 sg13g2_fill_2 + SOURCE DIST + PLACED ( 24960 22680 ) N ;
     - FILLER_0_100 sg13g2_fill_2 + SOURCE DIST + PLACED ( 68160 22680 ) N ;
