@@ -1,8 +1,8 @@
-# invref_tctl: TEST and SEL to the enables of the test mux
+# invref_tctl: EN, TEST and SEL to the enables of the test mux and the power-down switches
 current_design invref_tctl
 
 # The decoder has no clock. A virtual clock of the tester times the
-# TEST/SEL-to-enable paths, so none of them is left unconstrained.
+# input-to-output paths, so none of them is left unconstrained.
 set clk_period 10.0
 create_clock -name tester -period $clk_period
 

@@ -1,4 +1,4 @@
-# Derated slack of every TEST/SEL-to-enable path, and the routing of the final database
+# Derated slack of every input-to-output path, and the routing of the final database
 
 read_db $::env(TCTL_RESULTS)/6_final.odb
 define_corners slow fast
@@ -7,11 +7,14 @@ read_liberty -corner fast $::env(TCTL_FAST_LIB)
 read_sdc $::env(TCTL_SDC)
 read_spef $::env(TCTL_RESULTS)/6_final.spef
 
-# one line a path and corner; a path that nothing times is written as none
+# One line a path and corner; a path that nothing times is written as none.
+# pd and pd_b follow EN alone, so TEST and SEL have no path to them.
+set enables {en_i en_ib en_v en_vb}
+set sinks [dict create en [concat $enables pd pd_b] test $enables sel $enables]
 foreach corner {slow fast} {
   foreach delay {max min} {
-    foreach from {test sel} {
-      foreach to {en_i en_ib en_v en_vb} {
+    dict for {from outputs} $sinks {
+      foreach to $outputs {
         set paths [find_timing_paths -from [get_ports $from] -to [get_ports $to] \
           -path_delay $delay -corner $corner]
         if { [llength $paths] == 0 } {

@@ -10,10 +10,11 @@ import xml.etree.ElementTree as ElementTree
 
 CORNERS = ("slow", "fast")
 DELAYS = ("max", "min")
-INPUTS = ("test", "sel")
-OUTPUTS = ("en_i", "en_ib", "en_v", "en_vb")
+ENABLES = ("en_i", "en_ib", "en_v", "en_vb")
+# pd and pd_b follow EN alone
+SINKS = {"en": ENABLES + ("pd", "pd_b"), "test": ENABLES, "sel": ENABLES}
 PATHS = [(corner, delay, source, sink) for corner in CORNERS for delay in DELAYS
-         for source in INPUTS for sink in OUTPUTS]
+         for source, sinks in SINKS.items() for sink in sinks]
 
 # OpenSTA gives an unconstrained slack as 1e30; anything this large is not timed
 LARGEST_SLACK_NS = 1e3

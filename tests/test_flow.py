@@ -28,21 +28,21 @@ def edit_timing(folder, old, new):
     path.write_text(text.replace(old, new))
 
 
-# a known run: setup binds at slow (test to en_i), hold at fast (sel to en_i)
+# a known run: setup binds at slow (en to en_v), hold at fast (en to pd_b)
 
 def test_known_run(tmp_path):
     figures = flow.figures(str(flow_folder(tmp_path)))
     assert figures["violations"] == 0
-    assert figures["setup_slack_ns"] == pytest.approx(5.297294)
-    assert figures["hold_slack_ns"] == pytest.approx(0.703903)
-    assert figures["setup_slack_fast_ns"] == pytest.approx(5.715787)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(1.003594)
+    assert figures["setup_slack_ns"] == pytest.approx(5.247658)
+    assert figures["hold_slack_ns"] == pytest.approx(0.676521)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(5.698147)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.937054)
 
 
 def test_worst_corner_either_way(tmp_path):
     folder = flow_folder(tmp_path)
-    edit_timing(folder, "slack fast max sel en_vb 5.752949", "slack fast max sel en_vb 4.1")
-    edit_timing(folder, "slack slow min test en_ib 1.021203", "slack slow min test en_ib 0.6")
+    edit_timing(folder, "slack fast max sel en_vb 5.730263", "slack fast max sel en_vb 4.1")
+    edit_timing(folder, "slack slow min test en_ib 1.080726", "slack slow min test en_ib 0.6")
     figures = flow.figures(str(folder))
     assert figures["setup_slack_ns"] == pytest.approx(4.1)
     assert figures["hold_slack_ns"] == pytest.approx(0.6)
@@ -50,7 +50,7 @@ def test_worst_corner_either_way(tmp_path):
 
 def test_negative_slack_is_a_figure(tmp_path):
     folder = flow_folder(tmp_path)
-    edit_timing(folder, "slack slow max test en_i 5.297294", "slack slow max test en_i -0.25")
+    edit_timing(folder, "slack slow max test en_i 5.317873", "slack slow max test en_i -0.25")
     assert flow.figures(str(folder))["setup_slack_ns"] == pytest.approx(-0.25)
 
 
@@ -75,14 +75,16 @@ def test_unconstrained_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("slack fast min sel en_vb 0.720669", "slack fast min sel en_vb INF"),
-    ("slack fast min sel en_vb 0.720669", "slack fast min sel en_vb 1e+30"),
-    ("slack fast min sel en_vb 0.720669", "slack fast min sel en_vb nan"),
-    ("slack fast min sel en_vb 0.720669", "slack fast min sel en_vb 0.72x"),
-    ("slack fast min sel en_vb 0.720669", "slack fast min sel en_vb"),
-    ("slack fast min sel en_vb 0.720669", ""),
-    ("slack fast min sel en_vb 0.720669", "slack fast min sel en_vb 0.72\nslack fast min sel en_vb 0.72"),
-    ("slack fast min sel en_vb 0.720669", "slack typical min sel en_vb 0.72"),
+    ("slack fast min sel en_vb 0.717243", "slack fast min sel en_vb INF"),
+    ("slack fast min sel en_vb 0.717243", "slack fast min sel en_vb 1e+30"),
+    ("slack fast min sel en_vb 0.717243", "slack fast min sel en_vb nan"),
+    ("slack fast min sel en_vb 0.717243", "slack fast min sel en_vb 0.72x"),
+    ("slack fast min sel en_vb 0.717243", "slack fast min sel en_vb"),
+    ("slack fast min sel en_vb 0.717243", ""),
+    ("slack fast min sel en_vb 0.717243", "slack fast min sel en_vb 0.72\nslack fast min sel en_vb 0.72"),
+    ("slack fast min sel en_vb 0.717243", "slack typical min sel en_vb 0.72"),
+    ("slack slow max en pd 5.447326", ""),
+    ("slack slow max en pd 5.447326", "slack slow max test pd 5.447326"),
     ("antenna_nets 0", "antenna_nets none"),
     ("unrouted_nets 0", ""),
 ])
