@@ -98,7 +98,7 @@ def test_testmode_run_too_short(tmp_path):
 
 # missing and garbled waveforms
 
-@pytest.mark.parametrize("bench", ["step", "startup", "testmode"])
+@pytest.mark.parametrize("bench", ["step", "startup", "testmode", "wake"])
 def test_missing_waveform(tmp_path, bench):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.BENCHES[bench](str(tmp_path))
@@ -155,3 +155,107 @@ def test_never_entering_fails(tmp_path):
     startup_run(tmp_path, 100e-9, lambda t, ramp: 0.75 * t / t[-1])
     with pytest.raises(measure.MeasureError, match="still outside"):
         measure.startup_figures(str(tmp_path))
+
+
+# wake-up from EN
+
+WAKE_TIME = np.linspace(0.0, 5e-6, 5001)
+EN_RISE = 1.0005e-6
+
+
+def enable_pulse(rise=1e-6, fall=4e-6):
+    """EN of 1.2 V with 1 ns edges on the 1 ns grid, high from the start
+    without `rise` and to the end without `fall`."""
+    high = np.ones_like(WAKE_TIME)
+    if rise is not None:
+        high *= np.clip((WAKE_TIME - rise) / 1e-9, 0.0, 1.0)
+    if fall is not None:
+        high *= 1 - np.clip((WAKE_TIME - fall) / 1e-9, 0.0, 1.0)
+    return 1.2 * high
+
+
+def wake_run(folder, output, enable=None):
+    enable = enable_pulse() if enable is None else enable
+    write_wrdata(folder / "wake.txt", WAKE_TIME, enable, output)
+
+
+def wake_output(start, begin, reach, fall=4e-6):
+    """VOUT held at `start`, ramping from `begin` to reach 0.75 V at `reach`,
+    then drifting to 0 V after EN falls."""
+    return np.interp(WAKE_TIME, [0.0, begin, reach, fall + 1e-9, 5e-6], [start, start, 0.75, 0.75, 0.0])
+
+
+def band_entry(start, begin, reach):
+    """Where the ramp of wake_output comes within 2 mV of 0.75 V."""
+    return reach - (reach - begin) * 2e-3 / abs(0.75 - start)
+
+
+@pytest.mark.parametrize("start, begin, reach, rise, fall", [
+    (0.0, 1.2e-6, 2.2e-6, 1e-6, 4e-6),
+    (1.2, 1.1e-6, 1.5e-6, 1e-6, 4e-6),
+    (0.0, 1.6e-6, 2.9e-6, 1e-6, 4e-6),
+    (0.0, 0.6e-6, 1.6e-6, 0.3e-6, 4.6e-6),
+])
+def test_wake_known_answer(tmp_path, start, begin, reach, rise, fall):
+    wake_run(tmp_path, wake_output(start, begin, reach, fall), enable_pulse(rise, fall))
+    expected = band_entry(start, begin, reach) - (rise + 0.5e-9)
+    assert measure.wake_figures(str(tmp_path))["wake_us"] == pytest.approx(expected * 1e6, abs=1e-6)
+
+
+def test_wake_ignores_vout_while_en_is_low(tmp_path):
+    # a 50 mV dip before EN rises, and the drift after it falls, are left out
+    output = wake_output(0.75, 1.2e-6, 2.2e-6)
+    output[(WAKE_TIME > 0.3e-6) & (WAKE_TIME < 0.5e-6)] = 0.7
+    wake_run(tmp_path, output)
+    assert measure.wake_figures(str(tmp_path))["wake_us"] == 0.0
+
+
+def test_wake_held_inside_the_band_is_zero(tmp_path):
+    # the charged ADC capacitor holds VOUT, and the wake-up dips 1.5 mV
+    output = np.interp(WAKE_TIME, [0.0, 1.2e-6, 1.3e-6, 1.4e-6, 4.001e-6, 5e-6],
+                       [0.75, 0.75, 0.7485, 0.75, 0.75, 0.0])
+    wake_run(tmp_path, output)
+    assert measure.wake_figures(str(tmp_path))["wake_us"] == 0.0
+
+
+@pytest.mark.parametrize("reach, settled", [(2.98e-6, True), (3.0e-6, False), (3.9e-6, False)])
+def test_wake_quiet_window_before_en_falls(tmp_path, reach, settled):
+    # EN falls through 0.6 V at 4.0005 us, so VOUT must be inside from 2.9905 us
+    wake_run(tmp_path, wake_output(0.0, 1.2e-6, reach))
+    if settled:
+        expected = band_entry(0.0, 1.2e-6, reach) - EN_RISE
+        assert measure.wake_figures(str(tmp_path))["wake_us"] == pytest.approx(expected * 1e6, abs=1e-6)
+    else:
+        with pytest.raises(measure.MeasureError, match="still outside"):
+            measure.wake_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("enable, message", [
+    (np.zeros_like(WAKE_TIME), "no rising crossing"),
+    (enable_pulse(rise=None), "no rising crossing"),
+    (enable_pulse(fall=None), "no falling crossing"),
+    (enable_pulse(fall=1.5e-6), "less than the quiet window"),
+])
+def test_wake_en_edges_must_be_there(tmp_path, enable, message):
+    wake_run(tmp_path, np.full_like(WAKE_TIME, 0.75), enable)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.wake_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 0 0 0.75\n1e-9 0 1e-9 0.75\n",
+    "0 0 0 0.75\n1e-9 0 1e-9\n2e-9 0 2e-9 0.75\n",
+    "0 0 0 0.75\n1e-9 0 1e-9 nan\n2e-9 0 2e-9 0.75\n",
+    "0 0 0 0.75\n1e-9 0 1e-9 0.75v\n2e-9 0 2e-9 0.75\n",
+    "0 0 0 0.75\n2e-9 0 2e-9 0.75\n1e-9 0 1e-9 0.75\n",
+])
+def test_wake_garbled_waveform(tmp_path, text):
+    (tmp_path / "wake.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(str(tmp_path))
+
+
+def test_wake_cli_fails_without_figure(tmp_path, capsys):
+    assert measure.main(["wake", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
