@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/invref.toml
-BENCHES := loop step offset itest power psrr startup testmode headroom model
+BENCHES := loop step offset itest power psrr startup testmode headroom wake model
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 

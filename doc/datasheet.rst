@@ -308,23 +308,62 @@ before the next sample, and no sequence drifts.
 Test-control logic
 ------------------
 
-rtl/invref_tctl.sv decodes TEST and SEL into the four enables of the test mux.
-flow/run.sh takes it through the kit's stock OpenROAD flow (platform
-ihp-sg13g2) to a routed block of ten cells: four gates and six port buffers.
-A virtual clock of 10 ns with 2 ns of input and output delay times the
-TEST/SEL-to-enable paths at the slow and fast corners with a 5 % derate, and
-the script fails if any path is untimed or a slack is infinite.
-tools/tctl_spice.py writes circuits/invref_tctl.spice from the flow's final
-netlist, and the sign-off checks that the committed file equals the one just
-built, so every simulation of the whole circuit runs the routed decoder.
+rtl/invref_tctl.sv decodes EN, TEST and SEL into the four enables of the test
+mux and the power-down pair pd and pd_b, which drive the switches in the bias
+and the core. With EN low every mux enable is off whatever TEST and SEL are,
+and pd is high.
 
-.. list-table:: Logic and flow, ``signoff run signoff/invref.toml``
+.. list-table:: Decoder outputs
+   :header-rows: 1
+
+   * - EN
+     - TEST
+     - SEL
+     - en_i, en_ib
+     - en_v, en_vb
+     - pd, pd_b
+   * - 0
+     - x
+     - x
+     - 0, 1
+     - 0, 1
+     - 1, 0
+   * - 1
+     - 0
+     - x
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - 1
+     - 1
+     - 0
+     - 1, 0
+     - 0, 1
+     - 0, 1
+   * - 1
+     - 1
+     - 1
+     - 0, 1
+     - 1, 0
+     - 0, 1
+
+flow/run.sh takes it through the kit's stock OpenROAD flow (platform
+ihp-sg13g2) to a routed block of fifteen cells: six gates and nine port
+buffers. A virtual clock of 10 ns with 2 ns of input and output delay times
+every input-to-output path (EN to all six outputs, TEST and SEL to the four
+enables) at the slow and fast corners with a 5 % derate, and the script fails
+if any path is untimed or a slack is infinite. tools/tctl_spice.py writes
+circuits/invref_tctl.spice from the flow's final netlist, and the sign-off
+checks that the committed file equals the one just built, so every
+simulation of the whole circuit runs the routed decoder.
+
+.. list-table:: Logic and flow, ``signoff sim signoff/invref.toml logic`` and ``flow``
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
-   * - Bench failures, RTL and routed netlist (201 checks each)
+   * - Bench failures, RTL and routed netlist (1575 checks each)
      - 0
      - 0
    * - Unknown outputs from power-up
@@ -333,20 +372,23 @@ built, so every simulation of the whole circuit runs the routed decoder.
    * - Routing and DRC violations
      - 0
      - 0
-   * - Worst setup slack (slow corner, TEST to en_i)
-     - 5.30 ns
+   * - Worst setup slack (slow corner, EN to en_v)
+     - 5.25 ns
      - ≥ 0
-   * - Worst hold slack (fast corner, SEL to en_i)
-     - 0.70 ns
+   * - Worst hold slack (fast corner, EN to pd_b)
+     - 0.68 ns
      - ≥ 0
 
-The Icarus testbench runs every sequence of three input states, which covers
-each change of one input with the other high or low, and the reset test holds
-TEST low from power-up with SEL unknown, floating, low and high. The kit's
-full DRC deck runs on the flow's GDS with its density rules off, because a
-140 um block with ten cells can't meet the global densities alone; density is
-left to the chip, where fill is added (doc/notes, density rules on the
-decoder's layout).
+The Icarus testbench checks all six outputs against the table above. It runs
+every sequence of three of the eight input states, which covers each change
+of one, two or all three inputs from every state. Its reset test holds EN low
+with TEST and SEL in every combination of unknown, open, low and high, holds
+EN high with TEST low while SEL is unknown or open, and raises and drops EN
+with TEST high, where SEL or both inputs go open or unknown as EN falls. An
+unknown output anywhere is counted. The kit's full DRC deck runs on the
+flow's GDS with its density rules off, because a 140 um block with fifteen
+cells can't meet the global densities alone, so density is left to the chip,
+where fill is added (doc/notes, density rules on the decoder's layout).
 
 Layout
 ------
