@@ -218,6 +218,17 @@ def test_wake_held_inside_the_band_is_zero(tmp_path):
     assert measure.wake_figures(str(tmp_path))["wake_us"] == 0.0
 
 
+@pytest.mark.parametrize("low, high", [(0.5, 0.75), (0.75, 0.6)])
+def test_wake_dip_below_final(tmp_path, low, high):
+    # VOUT dips to `low` after EN rises and settles at `high`; a lower level
+    # while EN is low and the drift after it falls are left out
+    output = np.interp(WAKE_TIME, [0.0, 0.8e-6, 0.9e-6, 1.1e-6, 1.2e-6, 1.5e-6, 4.001e-6, 5e-6],
+                       [0.1, 0.1, 0.75, 0.75, low, high, high, 0.0])
+    wake_run(tmp_path, output)
+    dip = measure.wake_figures(str(tmp_path))["wake_dip_mv"]
+    assert dip == pytest.approx((high - min(low, high)) * 1e3, abs=1e-6)
+
+
 @pytest.mark.parametrize("reach, settled", [(2.98e-6, True), (3.0e-6, False), (3.9e-6, False)])
 def test_wake_quiet_window_before_en_falls(tmp_path, reach, settled):
     # EN falls through 0.6 V at 4.0005 us, so VOUT must be inside from 2.9905 us
