@@ -115,6 +115,77 @@ The decoder takes EN beside TEST and SEL, so one block of synthesised logic
 decides every mode. With EN low every mux enable is off whatever TEST and SEL
 are, unknown levels included.
 
+Power-down
+----------
+
+A radio powers its receiver down between packets, and EN takes the buffer
+down with its ADC. With EN low the decoder asserts pd and releases pd_b. The
+bias mirror's gate vp goes to VDD, its NMOS gates (vn, vc and vbn) and the
+start-up node go to VSS, and a 0.3 um PMOS in the core holds x1 at VDD so
+that M6 stays off. The vbn replica leg is off as well, since it runs only
+while TEST and SEL are high. Every switch is a minimum device at L = 0.5 um,
+which leaks under 1 nA in the normal mode and adds about 1 fF to its node.
+
+With M6 and M7 both off, VOUT is open and drifts with their leakage. A
+charged ADC capacitor holds it near its last value for a while, but an
+unloaded VOUT drifts toward VSS when hot, because the 100 units of M7 leak
+more than M6.
+
+On wake the start-up branch pulls vp down at tens of microamperes until the
+mirror current reaches about a quarter of its live value, then the beta
+multiplier regenerates on its own (doc/notes, start-up kick on wake). x1 is
+released at once, and vbn follows the bias. M5 and M7 turn on together while
+x1 still sits at VDD, so a reference held at 0.75 V dips by a few hundred
+millivolts before M6 catches it (doc/notes, VOUT dip on wake). The dip is
+over within the wake time below, and the ADC does not convert before then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Supply current with EN low (uA)
+     - 0.015 to 0.032
+     - 0.12 to 0.17
+     - 0.0002 to 0.0011
+     - 0.006 to 0.035
+   * - Wake-up, EN rising to VOUT within 2 mV (us)
+     - 0.23 to 0.24
+     - 0.37 to 0.39
+     - 0.24 to 0.26
+     - 0.14 to 0.16
+   * - Dip of a held 0.75 V below its final value on wake (mV)
+     - 305
+     - 287
+     - 402
+     - 316
+   * - Lowest VOUT after EN falls, from 0.75 V (mV)
+     - 690
+     - 693
+     - 703
+     - 684
+   * - Peak supply current as EN falls (uA)
+     - 585
+     - 480
+     - 380
+     - 691
+
+Each range covers the three starting states of the wake bench, VOUT at 0 V,
+held at 0.75 V by the charged 2 pF, and at VDD. The figures come from
+``signoff run signoff/invref.toml`` (rows ``standby_current``,
+``standby_corners``, ``wake``, ``power_down_low`` and ``power_down_high``,
+extracted core with the other blocks from their schematics). The dip and the
+peak current are printed by the same runs (``wake_dip_mv`` and
+``fall_peak_ua`` in build/signoff/invref/spec/wake). The supply current with
+EN low is taken from a transient, 0.5 to 1 us after the powered-down
+operating point. The leakage is highest when hot and fast: at ff, 1.08 V and
+105 C it is 1.2 to 1.4 uA (crossings fast_low_hot and hot_low_ff_bcs, below).
+
+.. image:: plots/wake_typical.png
+
 Test mode
 ---------
 
