@@ -37,7 +37,11 @@ xs9 rep en_vb vrep vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xs10 vrep en_vb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * start-up
-xm6 x pd vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
+xm6 xu vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
+* The pull-up's long gate stays on vss and a small switch between it and x
+* cuts it off instead. With the gate on pd, its 7.5 um2 of gate drove x to
+* -0.6 V and VDD + 0.3 V at the EN edges.
+xs6 x pd xu vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xm7 x vn vss vss sg13_lv_nmos w=0.15u l=1u ; pulls x low once vn is up
 xm8 vp x vss vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vss while x is high
 
@@ -47,7 +51,7 @@ xs1 vp pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xs2 vn pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xs3 vc pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xs4 ibias pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-xs5 x pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xs5 x pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; smallest gate, since x holds only a few fF and its channel charge lands there
 
 * estimated wire loads, 2 fF per 10 um of route
 cw_vn vn vss 6f

@@ -382,7 +382,12 @@ transmission gate of kit devices into a capacitor that is reset between
 samples (benches/adc_sampler.spice). ``make -j2 kickback`` runs 4000 samples
 on the model at the four corners and the three input levels, and 20 samples on
 the transistors (extracted core in the whole circuit) at typical and slow_hot.
-Its record follows; the tables are generated from those runs.
+Its record follows; the tables are generated from those runs, which were made
+before the power-down switches were added and have not been repeated. In the
+normal mode the switches moved the unity-gain frequency and the phase margin
+by under 0.1 % at every corner, and the supply power at typical fell from
+0.366 to 0.361 mW with the replica leg off (``signoff run
+signoff/invref.toml`` before and after).
 
 .. include:: kickback_summary.rst
 
@@ -695,7 +700,7 @@ is missed. A longer pair or M6 costs more phase margin than it gives in gain
 The unity-gain frequency is 44.9 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row (doc/notes, UGF stretch).
 
-At the bottom of the input range (0.65 V) at slow_hot, M5 sits only 0.25 mV
+At the bottom of the input range (0.65 V) at slow_hot, M5 sits only 0.23 mV
 above its saturation voltage against the 50 mV that the plan asked for
 (``headroom_bottom``, extracted core). The loop gain at 0.65 V still holds at
 58.5 dB there and the settling rows hold, but the tail loses output resistance,

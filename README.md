@@ -37,19 +37,21 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 | 1 % settling, falling, typical | ≤ 25 ns | 13.5 ns | typical | extracted core |
 | 1 % settling, rising | ≤ 35 ns | 14.1 ns | slow_cold | extracted core |
 | 1 % settling, falling | ≤ 35 ns | 16.4 ns | slow_cold | extracted core |
-| Input offset, one sigma, 30 samples | ≤ 4 mV | 1.52 mV | typical | extracted core |
+| Input offset, one sigma, 30 samples | ≤ 4 mV | 1.78 mV | typical | extracted core |
 | Test-current copy error | within ±5 % | -0.43 % | fast_cold | extracted core |
-| Supply power | ≤ 0.4 mW | 0.366 mW | typical | extracted core |
-| Start-up after the supply ramp | ≤ 10 us | 2.52 us | slow_cold, 100 ns ramp | extracted core |
+| Supply power | ≤ 0.4 mW | 0.361 mW | typical | extracted core |
+| Start-up after the supply ramp | ≤ 10 us | 0.38 us | slow_hot, 100 ns ramp | extracted core |
+| Wake-up, EN rising to VOUT within 2 mV (our own) | ≤ 2 us | 0.39 us | slow_hot | extracted core |
+| Supply current with EN low (our own) | ≤ 1 uA | 0.032 uA | typical | extracted core |
 | PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.6 dB | slow_hot | extracted core |
 | Unity-gain frequency (stretch) | ≥ 50 MHz | 44.9 MHz, missed | slow_hot | extracted core |
-| Model 1 % settling against transistors, rising | within ±15 % | +6.6 % | fast_cold | model against extracted core |
+| Model 1 % settling against transistors, rising | within ±15 % | +6.7 % | fast_cold | model against extracted core |
 | Model 1 % settling against transistors, falling | within ±15 % | +0.8 % | typical | model against extracted core |
 | Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL and routed netlist |
 | Decoder routing and DRC violations | 0 | 0 | | routed decoder |
-| Decoder setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 5.30 and 0.70 ns | slow, fast | routed decoder |
+| Decoder setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 5.25 and 0.68 ns | slow, fast | routed decoder |
 
-The figure of merit UGF·CL/P with the 2 pF load is 305 MHz·pF/mW at typical and 243 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5843 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). Rows still open, with their reasons, are listed in signoff/pending, which CI prints: three stretch rows. Kickback sequences of 4000 samples at 40 MS/s on the model, with 20 samples on the transistors beside them, are recorded in the datasheet (`make -j2 kickback`, not gated): at 100 fC every kick is back within 0.1 mV in 15 to 18 ns, and the residual at the next sample is at most 6.7 uV (model, slow_cold).
+The figure of merit UGF·CL/P with the 2 pF load is 309 MHz·pF/mW at typical and 246 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5843 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). Rows still open, with their reasons, are listed in signoff/pending, which CI prints: three stretch rows. Kickback sequences of 4000 samples at 40 MS/s on the model, with 20 samples on the transistors beside them, are recorded in the datasheet (`make -j2 kickback`, not gated): at 100 fC every kick is back within 0.1 mV in 15 to 18 ns, and the residual at the next sample is at most 6.7 uV (model, slow_cold).
 
 ## Getting started
 
