@@ -54,16 +54,18 @@ typical: setup layout model
 # corners the ranges allow besides the signed-off four, outside CI; one
 # corner a job, so make -j runs them side by side
 CROSSINGS := slow_cold_bcs fast_low_hot typical_high_hot slow_high_cold fast_low_cold \
-    hot_low_tt_bcs hot_low_ss_bcs hot_low_ff_bcs
+    hot_low_tt_bcs hot_low_ss_bcs hot_low_ff_bcs fast_high_hot
 CROSSING_BENCHES := loop step startup itest psrr testmode wake
 crossings: $(CROSSINGS:%=crossing-%)
 	cat $(CROSSINGS:%=build/crossings/%.txt) > build/crossings.txt
 
+# A bench that misses a row at a crossing is recorded and the others still
+# run; the corner's job then fails, so make -k finishes the other corners.
 crossing-%: layout model
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	    signoff sim tools/crossings.toml $$bench --corner $* --out build/crossings/$*/$$bench || exit 1; \
-	done > build/crossings/$*.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim tools/crossings.toml $$bench --corner $* --out build/crossings/$*/$$bench || status=1; \
+	done > build/crossings/$*.txt; exit $$status
 
 # supply ramps besides the two of the start-up rows, outside CI
 RAMPS := 1u,5u,20u

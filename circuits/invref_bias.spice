@@ -46,7 +46,7 @@ xm7 x vn vss vss sg13_lv_nmos w=0.15u l=1u ; pulls x low once vn is up
 xm8 vp x vss vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vss while x is high
 
 * power-down: mirror gates to vdd, NMOS gates and the kick to vss
-* Minimum devices at L = 0.5 um leak under 1 nA each in the normal mode.
+* At 0.3 um by 0.5 um each NMOS leaks at most 8 nA in the normal mode (ff, 105 C).
 xs1 vp pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xs2 vn pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xs3 vc pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1

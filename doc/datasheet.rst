@@ -121,15 +121,21 @@ Power-down
 A radio powers its receiver down between packets, and EN takes the buffer
 down with its ADC. With EN low the decoder asserts pd and releases pd_b. The
 bias mirror's gate vp goes to VDD, its NMOS gates (vn, vc and vbn) and the
-start-up node go to VSS, and a 0.3 um PMOS in the core holds x1 at VDD so
-that M6 stays off. The vbn replica leg is off as well, since it runs only
-while TEST and SEL are high. Every switch is a minimum device at L = 0.5 um,
-which leaks under 1 nA in the normal mode and adds about 1 fF to its node.
+start-up node go to VSS, the start-up pull-up is cut off, and a 0.3 um PMOS
+in the core holds x1 at VDD so that M6 stays off. The vbn replica leg is off
+as well, since it runs only while TEST and SEL are high. The switches are
+0.3 um wide at L = 0.5 um and add about 1 fF to their nodes. Off in the
+normal mode, each NMOS switch leaks at most 8 nA and each PMOS 0.3 nA (ff,
+105 C, 0.6 V across, a schematic operating point), at most 0.16 % of the
+5 uA on vn and vc. The pull-down of the start-up node is the smallest
+device, because that node holds only a few fF.
 
-With M6 and M7 both off, VOUT is open and drifts with their leakage. A
-charged ADC capacitor holds it near its last value for a while, but an
-unloaded VOUT drifts toward VSS when hot, because the 100 units of M7 leak
-more than M6.
+With M6 and M7 both off, VOUT is open and drifts with their leakage, toward
+VSS because the 100 units of M7 leak more than M6. A 0.75 V held on the ADC's
+2 pF halves in about 60 us at typical, but at ff, 1.32 V and 105 C it falls to
+0.56 V within 1 us and rests near 34 mV (schematic runs of the power-down
+review, Design review, finding 36), so a reference can't be assumed held
+across a power-down when hot.
 
 On wake the start-up branch pulls vp down at tens of microamperes until the
 mirror current reaches about a quarter of its live value, then the beta

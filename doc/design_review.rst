@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of invref was reviewed before any circuit was drawn, and again later
-from the plan and the specification alone. The first whole circuit and the
-change to its test path were reviewed after that. Each finding below is a failing case
+from the plan and the specification alone. The first whole circuit, the
+change to its test path and the power-down mode were reviewed after that. Each finding below is a failing case
 that the reviews worked by hand. The table keeps, for each one, how severe it
 is, what we changed, and the test or run that covers it today. Rows marked
 *pending* are on the pending list that CI prints (signoff/pending).
@@ -328,6 +328,125 @@ the datasheet, which are kept here with the runs that meet them.
      - ``signoff run signoff/invref.toml``: 305, 243, 433 and 376
        MHz·pF/mW at typical, slow_hot, slow_cold and fast_cold (datasheet,
        Results).
+
+Review of the plan's power-down mode
+------------------------------------
+
+A review of the plan's power-down mode and macro worked these cases with
+minimum switches added to copies of the schematics and a leakage run at ff,
+1.32 V and 105 C. The project's numbering follows that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - Current-source matching as drawn: M8 was a 5-unit block at one end
+       of its row, its centroid 15 um from M5's and 23 um from M7's, and the
+       array had no dummy row at top or bottom.
+     - medium
+     - M8 in the middle row with its row filled by dummy units, M7 split
+       into halves above and below, M5's rows next to M8, and a dummy row at
+       each end. The centroids now lie 3.2 um (M7) and 3.5 um (M5) from
+       M8's. The copy's and replica's units are drawn with the macro.
+     - Core LVS of ``signoff run signoff/invref_ota.toml``, and every row of
+       ``signoff run signoff/invref.toml`` on the redrawn core. The copy and
+       replica part is open until those blocks are drawn.
+   * - 28
+     - Wake-up from EN with VDD up took 2.3 us at typical and about 4 us at
+       slow_cold, because the start-up kick fed vn and limited itself.
+     - high
+     - The kick pulls vp to vss, so only the mirror current raises vn, and
+       xm7 releases x near a quarter of the live current (doc/notes,
+       start-up kick on wake).
+     - ``wake`` row at every corner from three starting levels (0.14 to
+       0.39 us), the wake bench in ``make crossings``.
+   * - 31
+     - With EN low an unloaded VOUT drifts to VSS when hot, and on wake M7
+       turns on with vbn before x1 leaves VDD, so a held 0.75 V sags.
+     - medium
+     - No circuit change. A resistor on M7's gate cut the dip at slow_cold
+       from 413 to 134 mV at best and slowed the wake, and the floor is the
+       step of x1 coupled through Cc (doc/notes, VOUT dip on wake). The
+       datasheet gives the dip and the drift.
+     - ``wake`` row from a held 0.75 V, the ``wake_dip_mv`` figure that the
+       wake bench prints, and ``standby_corners`` at every corner.
+
+Review of the power-down change
+-------------------------------
+
+One fresh review read only the specification, the plan and the changed
+circuits before the core was redrawn, and ran its own decks on the
+schematics at the four corners and two of its own (ff, 1.32 V, 105 C with the
+low passives, and tt, 1.08 V, -40 C). It found no row that fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - A reference held at 0.75 V sags to 0.337 V on wake at slow_cold
+       (0.38 to 0.46 V at the other corners), and a start from VDD
+       undershoots to 0.47 V. The wake row still holds (0.14 to 0.38 us).
+     - medium
+     - As finding 31. The review's own trial of an rhigh on M7's gate gave
+       a dip of 122 to 126 mV, with VOUT from 0 V dipping to -70 mV or an
+       overshoot to 0.93 V and a 0.68 us wake.
+     - As finding 31.
+   * - 34
+     - The start-up pull-up xm6 had its 7.5 um2 gate on pd, which drove the
+       few fF of node x to -0.62 V on EN rising and VDD + 0.27 V on EN
+       falling at slow_cold, forward-biasing the n+ drains on x and turning
+       the kick hard on for about 0.5 ns.
+     - low
+     - xm6's gate stays on vss and a 0.3 um PMOS on pd cuts it from x, and
+       x's pull-down is the smallest device. x now stays within -0.05 V and
+       VDD at the four corners (schematic runs of the wake bench).
+     - ``wake`` and ``startup`` rows; the planted fault
+       ``tests/faults/startup_running.patch`` (the start-up left as before
+       the mode, caught by ``standby_current`` at 775 uA on the schematics).
+   * - 35
+     - The replica leg's drain floats 0.07 to 0.25 V above VDD (ff at 105 C
+       and slow_cold) after EN falls with TEST and SEL high, and
+       on re-entry its charge lifts vrep to 0.37 V before the bias starts.
+     - low
+     - None. The drain diode passes no current to speak of at 0.25 V,
+       and the readout settles from there within its dwell time.
+     - ``readout_us`` of the testmode bench (1.6 to 2.4 us with 10 pF).
+   * - 36
+     - At ff, 1.32 V, 105 C a 0.75 V held on the ADC's 2 pF falls to 0.56 V
+       after 1 us with EN low and rests at 34 mV, because M7 leaks 1.34 uA
+       against 0.55 uA for M6. The supply current with EN low is 1.23 uA
+       there, and no signed-off corner is fast and hot.
+     - low
+     - No circuit change. The datasheet says how long a held reference
+       lasts when hot, and the crossings gain ff, 1.32 V, 105 C.
+     - ``make -k -j3 crossings`` (corner fast_high_hot, wake bench).
+
+Checked and sound by the same review: every enable off with EN low (en_i
+and en_v within 9 uV of VSS), EN toggling with TEST high in both SEL
+settings with a 10 or 100 pF meter or the tester forcing ATEST (VOUT stays
+within the rails, the readout back within 3 mV of vbn in 2.4 us with 10 pF
+and 24.9 us with 100 pF), EN low under a tester at 0.6 V (24 nA from the
+tester at ff, 105 C, no node off its power-down level), supply ramps with EN
+tied to VDD and EN rising before, during or after the ramp (ready within
+0.37 us), a 1 us EN edge (each decoder output crosses once), EN-low pulses of
+20 ns to 1 us (recovery within 0.28 us), and SEL glitches (both gates overlap
+for at most 6 ps, VOUT moves 0.63 mV at most).
+
+The findings 19 to 21, 23 to 27, 29, 30 and 32 of the review of the signed-off
+macro concern the margin over the input range and load and the drawing of the
+whole macro. They are not covered yet.
 
 Predictions against simulation
 ------------------------------
