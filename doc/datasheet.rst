@@ -155,29 +155,29 @@ over within the wake time below, and the ADC does not convert before then.
      - fast_cold
    * - Supply current with EN low (uA)
      - 0.015 to 0.032
-     - 0.12 to 0.17
-     - 0.0002 to 0.0011
-     - 0.006 to 0.035
+     - 0.13 to 0.17
+     - 0.0003 to 0.0012
+     - 0.007 to 0.036
    * - Wake-up, EN rising to VOUT within 2 mV (us)
-     - 0.23 to 0.24
-     - 0.37 to 0.39
-     - 0.24 to 0.26
-     - 0.14 to 0.16
+     - 0.13
+     - 0.21 to 0.23
+     - 0.13 to 0.15
+     - 0.075 to 0.087
    * - Dip of a held 0.75 V below its final value on wake (mV)
-     - 305
-     - 287
-     - 402
-     - 316
+     - 320
+     - 303
+     - 410
+     - 332
    * - Lowest VOUT after EN falls, from 0.75 V (mV)
      - 690
      - 693
-     - 703
+     - 704
      - 684
    * - Peak supply current as EN falls (uA)
-     - 585
-     - 480
-     - 380
-     - 691
+     - 582
+     - 497
+     - 392
+     - 618
 
 Each range covers the three starting states of the wake bench, VOUT at 0 V,
 held at 0.75 V by the charged 2 pF, and at VDD. The figures come from
@@ -198,21 +198,26 @@ Test mode
 With SEL high, ATEST shows a replica of vbn: one more leg of the bias mirror
 into two units of the current-source array, at the current density of M8.
 vbn itself never reaches the pin, so a meter or a tester on ATEST cannot move
-the bias of the running buffer. Entering and leaving either test mode moves
-VOUT by 38 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
-tester forcing 0.6 V, and so does SEL rising under the tester (rows
+the bias of the running buffer. Entering and leaving the copy mode moves VOUT
+by 28 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
+tester forcing 0.6 V. Entering and leaving the readout, and SEL rising under
+the tester, move it by 0.38 to 0.55 mV, because the replica leg now switches
+on with the readout and its mirror gate shares vp with the bias (rows
 ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
 ``testmode_vout_sel_rise``, four corners, extracted core and the routed
-decoder, ``signoff run signoff/invref.toml``).
+decoder, ``signoff run signoff/invref.toml``). With the leg always on it was
+38 uV.
 
 Read the replica with a high-impedance meter and give it time to charge the
-meter, since only the 4 uA replica leg does (2.7 uA at slow_cold). With a
-10 MOhm, 10 pF meter ATEST settles within 2 mV 1.6 to 2.4 us after TEST rises
-(``readout_us`` of the testmode bench, four corners, extracted core,
-``signoff run signoff/invref.toml``). With 100 pF it takes 18 to 24 us to come
-within 3 mV of vbn (schematic runs of the test-path review), so a tester
+meter, since only the 4 uA replica leg does (2.7 uA at slow_cold). The leg
+starts from zero when the readout is selected, and with a 10 MOhm, 10 pF
+meter ATEST still settles within 2 mV 1.6 to 2.4 us after TEST rises, as it
+did with the leg always on (``readout_us`` of the testmode bench, four
+corners, extracted core, ``signoff run signoff/invref.toml``). With 100 pF it
+takes 18 to 25 us to come within 3 mV of vbn (schematic runs of the test-path
+review, and 24.9 us at slow_cold in the power-down review), so a tester
 should wait 3 us with a 10 pF meter and 30 us with a 100 pF one. Settled, the
-readout lies 0.57 to 1.28 mV below vbn at the four corners (row
+readout lies 0.93 to 1.82 mV below vbn at the four corners (row
 ``vbn_readout``), most of it the meter's own current, and mismatch spreads it
 with a sigma of 1.18 mV (Mismatch, below).
 
@@ -715,3 +720,12 @@ unit would mend it (doc/notes, tail headroom).
 
 The vbn readout needs a dwell of up to 30 us with a 100 pF meter (Test mode,
 above).
+
+The Verilog-A model covers the normal mode only. Its top level
+(model/invref_top.spice) carries the EN pin so that it drops into the same
+testbenches, but it ignores EN, so a system simulation of power-down and
+wake-up needs the transistor netlist.
+
+The supply current with EN low is 1.2 to 1.4 uA at ff and 105 C (Power-down,
+above), above the 1 uA that is met at typical, and a reference held on the
+ADC's capacitor decays within microseconds there.

@@ -40,8 +40,8 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 | Input offset, one sigma, 30 samples | ≤ 4 mV | 1.78 mV | typical | extracted core |
 | Test-current copy error | within ±5 % | -0.43 % | fast_cold | extracted core |
 | Supply power | ≤ 0.4 mW | 0.361 mW | typical | extracted core |
-| Start-up after the supply ramp | ≤ 10 us | 0.38 us | slow_hot, 100 ns ramp | extracted core |
-| Wake-up, EN rising to VOUT within 2 mV (our own) | ≤ 2 us | 0.39 us | slow_hot | extracted core |
+| Start-up after the supply ramp | ≤ 10 us | 0.40 us | slow_hot, 100 ns ramp | extracted core |
+| Wake-up, EN rising to VOUT within 2 mV (our own) | ≤ 2 us | 0.23 us | slow_hot | extracted core |
 | Supply current with EN low (our own) | ≤ 1 uA | 0.032 uA | typical | extracted core |
 | PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.6 dB | slow_hot | extracted core |
 | Unity-gain frequency (stretch) | ≥ 50 MHz | 44.9 MHz, missed | slow_hot | extracted core |
@@ -62,7 +62,7 @@ make typical    # the whole circuit at the typical corner, printing its table
 make test       # builds the gm/ID tables and passes the tests
 ```
 
-`make all` also compiles the Verilog-A model (build/model/invref.osdi) and runs the decoder through the stock flow (`make flow`, into build/flow), whose final netlist gives circuits/invref_tctl.spice. `make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -j4 crossings` runs the corners outside the signed-off four, `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make -j2 kickback` the kickback sequences on the model and the transistors, `make logic` the decoder's testbench alone, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
+`make all` also compiles the Verilog-A model (build/model/invref.osdi) and runs the decoder through the stock flow (`make flow`, into build/flow), whose final netlist gives circuits/invref_tctl.spice. `make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -k -j4 crossings` runs the corners outside the signed-off four (a corner that misses a row fails its job after all its benches ran), `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make -j2 kickback` the kickback sequences on the model and the transistors, `make logic` the decoder's testbench alone, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
 
 ## Layout of the repository
 
