@@ -18,7 +18,9 @@ The kick now pulls vp to vss instead, so it no longer moves vn directly. vn
 rises only with the mirror current that vp turns on, and xm7 (now 0.15 um by
 1 um, a mirror of xm1 at 0.075 of its W/L) lets x fall once that current
 reaches roughly a quarter of its live value. The kick runs at tens of
-microamperes until then. The same bench gives 0.14 to 0.38 us at the four
+microamperes until then. The same bench gave 0.14 to 0.38 us at the four
 corners and 0.16 to 0.38 us at the eight crossings of tools/crossings.toml,
-from all three starting levels (schematics), and the start-up bench gives
-0.22 us after a 100 ns supply ramp at typical.
+from all three starting levels (schematics), and the start-up bench 0.22 us
+after a 100 ns supply ramp at typical. With the pull-up since moved behind
+its switch (doc/notes, start-up node driven past the rails by EN), the
+sign-off run gives 0.075 to 0.23 us on the extracted core.
