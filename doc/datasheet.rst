@@ -586,10 +586,14 @@ Start-up
 --------
 
 Besides the 100 ns and 50 us ramps of the start-up rows, ramps of 1, 5 and
-20 us were run once at the four corners (``make ramps``, extracted core). The
-output is within 2 mV of its final value at most 2.40 us after the end of the
-ramp (slow_cold, 1 us ramp), and already inside at the end of every 20 us
-ramp.
+20 us were run once at the four corners (``make ramps``, extracted core, with
+EN tied to VDD through 10 kOhm). The output is within 2 mV of its final value
+at most 0.32 us after the end of the ramp (slow_hot, 1 us ramp), and already
+inside at the end of every 5 us and 20 us ramp. At fast_cold the 1 us ramp
+gives 1.1 ns, which the sign-off took for a figure without its unit until the
+startup bench listed ``ready_us`` as printed, so that corner was rerun alone
+(``signoff sim signoff/invref.toml startup --corner fast_cold --at
+vdd_ramp=1u,5u,20u``).
 
 Crossings
 ---------
