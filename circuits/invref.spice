@@ -1,7 +1,7 @@
 * invref top level
 .subckt invref vdd vss vin vfb vout en test sel atest
 
-xbias vdd vss vbn vrep pd pd_b en_vb invref_bias
+xbias vdd vss vbn vrep pd pd_b en_v en_vb invref_bias
 xota vin vfb vout vdd vdd vss vbn pd_b invref_ota
 xitest vdd vss vbn vfb drain invref_itest
 xtmux vdd vss drain vrep atest en_i en_ib en_v en_vb invref_tmux

@@ -1,6 +1,6 @@
 * invref_bias: constant-gm beta multiplier with start-up, sources ibias into the OTA's M8
 
-.subckt invref_bias vdd vss ibias vrep pd pd_b en_vb
+.subckt invref_bias vdd vss ibias vrep pd pd_b en_v en_vb
 
 * multiplier core, K = 8
 xm1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA at the current density and length of the OTA pair, so gm1 tracks 1/RB
@@ -32,8 +32,10 @@ xm10 vrep vrep vss vss sg13_lv_nmos w=4u l=5u ng=2 ; two units, diode
 
 * The leg runs only while the readout is selected, which saves its 4 uA in
 * the normal mode. The switch sits on the drain side, so its drop only takes
-* VDS from xm9 and leaves the mirrored current alone.
-xs9 rep en_vb vrep vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* VDS from xm9. It is an NMOS with its gate at VDD, since vrep sits near
+* 0.4 V: a PMOS there conducted only near its threshold and took 0.2 V or
+* more from xm9, which put vrep 0.5 mV lower at typical.
+xs9 rep en_v vrep vss sg13_lv_nmos w=1u l=0.5u ng=1
 xs10 vrep en_vb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * start-up

@@ -421,7 +421,9 @@ low passives, and tt, 1.08 V, -40 C). It found no row that fails.
        on re-entry its charge lifts vrep to 0.37 V before the bias starts.
      - low
      - None. The drain diode passes no current to speak of at 0.25 V,
-       and the readout settles from there within its dwell time.
+       and the readout settles from there within its dwell time. The case
+       was run with the first, PMOS switch of the leg; the NMOS switch that
+       replaced it (finding 37) was not run in this case.
      - ``readout_us`` of the testmode bench (1.6 to 2.4 us with 10 pF).
    * - 36
      - At ff, 1.32 V, 105 C a 0.75 V held on the ADC's 2 pF falls to 0.56 V
@@ -432,6 +434,18 @@ low passives, and tt, 1.08 V, -40 C). It found no row that fails.
      - No circuit change. The datasheet says how long a held reference
        lasts when hot, and the crossings gain ff, 1.32 V, 105 C.
      - ``make -k -j3 crossings`` (corner fast_high_hot, wake bench).
+
+   * - 37
+     - Found while re-running the mismatch record after the review: the
+       replica leg's first switch, a PMOS with its gate at VSS, passed the
+       leg's current only near its threshold, since vrep sits near 0.4 V.
+       It took 0.2 V or more from xm9's VDS and moved the readout's mean to
+       -1.49 mV at typical (30 samples, sigma 1.18 mV, lowest -3.63 mV).
+     - low
+     - An NMOS switch with its gate on en_v, so the bias takes en_v as well.
+       The readout is -0.87 mV at typical (schematic), against -1.27 mV with
+       the PMOS.
+     - ``vbn_readout`` row at every corner; ``make mismatch``.
 
 Checked and sound by the same review: every enable off with EN low (en_i
 and en_v within 9 uV of VSS), EN toggling with TEST high in both SEL

@@ -6,7 +6,7 @@
 * With pd_b low every current stops and the follower's output opens.
 * The power-down switching is a tanh step 20 mV wide: a sw switch read open
 * in the AC analysis, and a ternary jump stalled the start-up ramp.
-.subckt invref_bias vdd vss ibias vrep pd pd_b en_vb
+.subckt invref_bias vdd vss ibias vrep pd pd_b en_v en_vb
 bbias vdd ibias i = 10u*0.5*(1 + tanh((v(pd_b) - 0.6)/20m))
 breplica vdd vrep i = 10u*0.5*(1 - tanh((v(en_vb) - 0.6)/20m))
 rreplica vrep vss 40k
