@@ -109,6 +109,9 @@ alter @imirror[acmag] = 1
 ac dec 20 1k 1g
 wrdata ac_d3.txt v(xac.xota.d3)
 
+* A sweep point may need more than the default 50 iterations, and the
+* fallback to gmin and source stepping is refused as a lost operating point.
+option itl2=200
 dc vx1_forced $x1_low $x1_high 1m
 wrdata m6.txt vstage_forced#branch
 dc vd3_forced $d3_low $d3_high 1m

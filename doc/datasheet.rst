@@ -598,13 +598,19 @@ vdd_ramp=1u,5u,20u``).
 Crossings
 ---------
 
-Corners that the ranges allow besides the four above were run once with
-``make -j4 crossings`` (extracted core). Every binding row holds there,
-including the DC gain at 1.08 V and 105 C with the low passives, where the
-constant-gm bias runs its highest current. The last column is the largest move
-of VOUT in any of the test-mode cases, rerun with the routed decoder
-(``make -j3 crossings CROSSING_BENCHES=testmode``). The other columns come
-from the earlier run with the hand-written decoder and were not repeated.
+Corners that the ranges allow besides the four above were run once on the
+present circuit with ``make -k -j3 crossings`` (extracted core, routed
+decoder), and the copy, readout and test-mode columns again with
+``make -k -j3 crossings CROSSING_BENCHES="itest testmode"`` after the
+replica leg's switch became an NMOS. ff at 1.32 V and 105 C is among them
+for the leakage with EN low. Every binding row holds there, including the DC
+gain at 1.08 V and 105 C with the low passives, where the constant-gm bias
+runs its highest current. The supply current with EN low, a target at
+typical only, is 1.2 to 1.4 uA at the three fast and hot corners, and the
+loop gain at 0.85 V misses the 55 dB that the plan aims at in the hot corners
+at 1.08 V (Known limitations). The test-mode column is the largest move of
+VOUT in any test-mode case, and the wake and standby columns are the largest
+over the three starting levels.
 
 .. list-table::
    :header-rows: 1
@@ -619,6 +625,8 @@ from the earlier run with the hand-written decoder and were not repeated.
      - Copy error (%)
      - ATEST - vbn (mV)
      - VOUT in test mode (mV)
+     - Wake-up (us)
+     - Supply current with EN low (uA)
    * - ss, 1.08 V, -40 C, low passives
      - 63.7
      - 57.9

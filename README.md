@@ -51,7 +51,7 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 | Decoder routing and DRC violations | 0 | 0 | | routed decoder |
 | Decoder setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 5.25 and 0.68 ns | slow, fast | routed decoder |
 
-The figure of merit UGF·CL/P with the 2 pF load is 309 MHz·pF/mW at typical and 246 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5843 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). Rows still open, with their reasons, are listed in signoff/pending, which CI prints: three stretch rows. Kickback sequences of 4000 samples at 40 MS/s on the model, with 20 samples on the transistors beside them, are recorded in the datasheet (`make -j2 kickback`, not gated): at 100 fC every kick is back within 0.1 mV in 15 to 18 ns, and the residual at the next sample is at most 6.7 uV (model, slow_cold).
+The figure of merit UGF·CL/P with the 2 pF load is 309 MHz·pF/mW at typical and 246 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5843 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). Rows still open, with their reasons, are listed in signoff/pending, which CI prints: three stretch rows, and the bias, copy, mux and macro, which are not drawn yet. Kickback sequences of 4000 samples at 40 MS/s on the model, with 20 samples on the transistors beside them, are recorded in the datasheet (`make -j2 kickback`, not gated): at 100 fC every kick is back within 0.1 mV in 15 to 18 ns, and the residual at the next sample is at most 6.7 uV (model, slow_cold).
 
 ## Getting started
 
