@@ -188,7 +188,7 @@ peak current are printed by the same runs (``wake_dip_mv`` and
 ``fall_peak_ua`` in build/signoff/invref/spec/wake). The supply current with
 EN low is taken from a transient, 0.5 to 1 us after the powered-down
 operating point. The leakage is highest when hot and fast: at ff, 1.08 V and
-105 C it is 1.2 to 1.4 uA (crossings fast_low_hot and hot_low_ff_bcs, below).
+105 C it is 1.2 to 1.42 uA (crossings fast_low_hot, hot_low_ff_bcs and fast_high_hot, below).
 
 .. image:: plots/wake_typical.png
 
@@ -606,7 +606,7 @@ replica leg's switch became an NMOS. ff at 1.32 V and 105 C is among them
 for the leakage with EN low. Every binding row holds there, including the DC
 gain at 1.08 V and 105 C with the low passives, where the constant-gm bias
 runs its highest current. The supply current with EN low, a target at
-typical only, is 1.2 to 1.4 uA at the three fast and hot corners, and the
+typical only, is 1.2 to 1.42 uA at the three fast and hot corners, and the
 loop gain at 0.85 V misses the 55 dB that the plan aims at in the hot corners
 at 1.08 V (Known limitations). The test-mode column is the largest move of
 VOUT in any test-mode case, and the wake and standby columns are the largest
@@ -631,82 +631,110 @@ over the three starting levels.
      - 63.7
      - 57.9
      - 60.4 / 58.6 / 55.9
-     - 11.6 / 15.3
-     - 2.47
+     - 11.6 / 15.4
+     - 0.24
      - 36.9
      - -0.14
-     - -0.99
-     - 0.039
+     - -1.04
+     - 0.38
+     - 0.15
+     - 0.0011
    * - ff, 1.08 V, 105 C, high passives
-     - 45.9
+     - 46.0
      - 65.0
      - 58.0 / 56.4 / 53.1
      - 13.4 / 15.0
-     - 1.08
+     - 0.42
      - 33.8
-     - -0.32
-     - -0.97
-     - 0.032
+     - -0.07
+     - -1.12
+     - 0.47
+     - 0.20
+     - 1.38
    * - tt, 1.32 V, 105 C
-     - 54.1
-     - 62.5
+     - 54.2
+     - 62.4
      - 61.0 / 60.3 / 59.2
      - 12.2 / 13.1
-     - 0.95
+     - 0.30
      - 35.3
-     - -0.37
-     - -0.95
-     - 0.033
+     - -0.31
+     - -1.00
+     - 0.54
+     - 0.16
+     - 0.523
    * - ss, 1.32 V, -40 C, low passives
      - 66.5
      - 57.9
      - 63.5 / 62.6 / 61.4
-     - 11.1 / 14.8
-     - 1.25
-     - 37.3
+     - 11.1 / 14.9
+     - 0.17
+     - 37.2
      - -0.37
-     - -0.86
-     - 0.035
+     - -0.87
+     - 0.40
+     - 0.10
+     - 0.00325
    * - ff, 1.08 V, -40 C, low passives
      - 66.3
      - 56.3
      - 60.3 / 58.6 / 56.0
      - 11.3 / 16.1
-     - 1.07
+     - 0.20
      - 37.3
      - -0.21
-     - -0.60
-     - 0.030
+     - -0.62
+     - 0.44
+     - 0.12
+     - 0.0141
    * - tt, 1.08 V, 105 C, low passives
      - 60.9
      - 59.4
      - 57.8 / 56.0 / 52.2
      - 11.4 / 11.9
-     - 1.22
+     - 0.40
      - 36.4
-     - -0.17
-     - -1.02
-     - 0.044
+     - -0.12
+     - -1.16
+     - 0.49
+     - 0.22
+     - 0.47
    * - ss, 1.08 V, 105 C, low passives
      - 60.2
      - 59.9
      - 58.0 / 56.1 / 52.2
      - 11.4 / 12.0
-     - 1.48
+     - 0.40
      - 36.3
-     - -0.16
-     - -1.25
-     - 0.044
+     - -0.15
+     - -1.47
+     - 0.49
+     - 0.23
+     - 0.166
    * - ff, 1.08 V, 105 C, low passives
      - 61.4
      - 58.9
-     - 57.5 / 55.8 / 52.1
+     - 57.5 / 55.7 / 52.1
      - 11.3 / 11.9
-     - 1.03
+     - 0.42
      - 36.5
-     - -0.25
-     - -0.91
-     - 0.044
+     - -0.07
+     - -1.07
+     - 0.48
+     - 0.20
+     - 1.36
+   * - ff, 1.32 V, 105 C, low passives
+     - 63.7
+     - 58.6
+     - 60.3 / 59.6 / 58.6
+     - 10.8 / 11.5
+     - 0.33
+     - 36.8
+     - -0.23
+     - -0.95
+     - 0.60
+     - 0.15
+     - 1.42
 
 Known limitations
 -----------------
@@ -738,6 +766,6 @@ The Verilog-A model covers the normal mode only. Its top level
 testbenches, but it ignores EN, so a system simulation of power-down and
 wake-up needs the transistor netlist.
 
-The supply current with EN low is 1.2 to 1.4 uA at ff and 105 C (Power-down,
+The supply current with EN low is 1.2 to 1.42 uA at ff and 105 C (Power-down,
 above), above the 1 uA that is met at typical, and a reference held on the
 ADC's capacitor decays within microseconds there.
