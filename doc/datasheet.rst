@@ -187,8 +187,9 @@ extracted core with the other blocks from their schematics). The dip and the
 peak current are printed by the same runs (``wake_dip_mv`` and
 ``fall_peak_ua`` in build/signoff/invref/spec/wake). The supply current with
 EN low is taken from a transient, 0.5 to 1 us after the powered-down
-operating point. The leakage is highest when hot and fast: at ff, 1.08 V and
-105 C it is 1.2 to 1.42 uA (crossings fast_low_hot, hot_low_ff_bcs and fast_high_hot, below).
+operating point. The leakage is highest when hot and fast: at ff and 105 C it
+is 1.2 to 1.42 uA (crossings fast_low_hot, hot_low_ff_bcs and
+fast_high_hot, below).
 
 .. image:: plots/wake_typical.png
 
