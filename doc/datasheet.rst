@@ -164,7 +164,7 @@ over within the wake time below, and the ADC does not convert before then.
      - 0.13 to 0.15
      - 0.075 to 0.087
    * - Dip of a held 0.75 V below its final value on wake (mV)
-     - 320
+     - 319
      - 303
      - 410
      - 332
@@ -202,7 +202,7 @@ vbn itself never reaches the pin, so a meter or a tester on ATEST cannot move
 the bias of the running buffer. Entering and leaving the copy mode moves VOUT
 by 28 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
 tester forcing 0.6 V. Entering and leaving the readout, and SEL rising under
-the tester, move it by 0.38 to 0.55 mV, because the replica leg now switches
+the tester, move it by 0.25 to 0.44 mV, because the replica leg now switches
 on with the readout and its mirror gate shares vp with the bias (rows
 ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
 ``testmode_vout_sel_rise``, four corners, extracted core and the routed
@@ -218,7 +218,7 @@ corners, extracted core, ``signoff run signoff/invref.toml``). With 100 pF it
 takes 18 to 25 us to come within 3 mV of vbn (schematic runs of the test-path
 review, and 24.9 us at slow_cold in the power-down review), so a tester
 should wait 3 us with a 10 pF meter and 30 us with a 100 pF one. Settled, the
-readout lies 0.93 to 1.82 mV below vbn at the four corners (row
+readout lies 0.57 to 1.39 mV below vbn at the four corners (row
 ``vbn_readout``), most of it the meter's own current, and mismatch spreads it
 with a sigma of 1.18 mV (Mismatch, below).
 
@@ -533,10 +533,8 @@ TopMetal2.
 Mismatch
 --------
 
-Thirty fixed-seed mismatch samples at typical, extracted core
-(``make mismatch``, run with the hand-written decoder that the routed one
-replaced; both hold the mux enables at the same rails in these DC and
-small-signal runs, and the mismatch runs were not repeated):
+Thirty fixed-seed mismatch samples at typical, extracted core, with the
+power-down switches in place (``make mismatch``):
 
 .. list-table::
    :header-rows: 1
@@ -547,41 +545,48 @@ small-signal runs, and the mismatch runs were not repeated):
      - Lowest
      - Highest
    * - Loop UGF (MHz)
-     - 55.6
-     - 1.37
-     - 53.1
-     - 58.3
+     - 55.9
+     - 1.18
+     - 53.5
+     - 57.4
    * - Phase margin (deg)
-     - 61.3
-     - 0.14
-     - 61.0
-     - 61.6
+     - 61.2
+     - 0.18
+     - 60.8
+     - 61.7
    * - Copy error, copy's own mismatch against M5 (%)
-     - -0.34
-     - 0.82
-     - -2.46
-     - 1.14
+     - -0.23
+     - 0.68
+     - -1.41
+     - 1.18
    * - Bias current into M8 (uA)
      - 10.10
      - 0.31
      - 9.57
      - 10.76
    * - ATEST against vbn, replica readout (mV)
-     - -0.63
+     - -1.08
      - 1.18
-     - -2.93
-     - 1.79
+     - -3.21
+     - 1.45
    * - Supply power (mW)
-     - 0.363
+     - 0.359
      - 0.011
-     - 0.343
-     - 0.386
+     - 0.340
+     - 0.383
 
-Every sample meets the loop, copy, readout and power rows. The bias current
-spreads with a sigma of 3.1 % from the beta multiplier's own mismatch, and the
-power with it, which is why the second stage runs at 200 uA and not more
-(doc/notes, power under mismatch). The input offset sigma is the
-``offset_sigma`` row of the results table.
+Every sample meets the loop, copy and power rows. One sample of the replica
+readout lies 3.21 mV below vbn, outside the 3 mV that the ``vbn_readout``
+row holds the nominal circuit to, and about 5 % of parts would, with this
+mean and sigma (Design review, finding 14). The bias current spreads with a
+sigma of 3.1 % from the beta multiplier's own mismatch, and the power with
+it, which is why the second stage runs at 200 uA and not more (doc/notes,
+power under mismatch). The input offset sigma is the ``offset_sigma`` row of
+the results table. Adding the power-down devices moved the kit's mismatch
+draws among the devices, so that row's 30-sample sigma read 1.52 mV before
+this change and 1.78 and then 1.17 mV in its sign-off runs, with no change
+near the pair. The 95 % confidence interval of a sigma from 30 samples runs
+from 0.80 to 1.34 times the estimate.
 
 Start-up
 --------

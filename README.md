@@ -37,7 +37,7 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 | 1 % settling, falling, typical | ≤ 25 ns | 13.5 ns | typical | extracted core |
 | 1 % settling, rising | ≤ 35 ns | 14.1 ns | slow_cold | extracted core |
 | 1 % settling, falling | ≤ 35 ns | 16.4 ns | slow_cold | extracted core |
-| Input offset, one sigma, 30 samples | ≤ 4 mV | 1.78 mV | typical | extracted core |
+| Input offset, one sigma, 30 samples | ≤ 4 mV | 1.17 mV | typical | extracted core |
 | Test-current copy error | within ±5 % | -0.43 % | fast_cold | extracted core |
 | Supply power | ≤ 0.4 mW | 0.361 mW | typical | extracted core |
 | Start-up after the supply ramp | ≤ 10 us | 0.40 us | slow_hot, 100 ns ramp | extracted core |
