@@ -34,7 +34,7 @@ xm10 vrep vrep vss vss sg13_lv_nmos w=4u l=5u ng=2 ; two units, diode
 * the normal mode. The switch sits on the drain side, so its drop only takes
 * VDS from xm9. It is an NMOS with its gate at VDD, since vrep sits near
 * 0.4 V: a PMOS there conducted only near its threshold and took 0.2 V or
-* more from xm9, which put vrep 0.5 mV lower at typical.
+* more from xm9, which put vrep 0.4 mV lower at typical.
 xs9 rep en_v vrep vss sg13_lv_nmos w=1u l=0.5u ng=1
 xs10 vrep en_vb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
