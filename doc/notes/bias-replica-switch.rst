@@ -6,7 +6,8 @@ between the mirror device xm9 and the diode at vrep. vrep sits near 0.4 V, so
 with its gate at VSS the PMOS saw a gate drive of only about 0.4 V and passed
 the leg's 4 uA near its threshold. Its drop took 0.2 V or more from xm9's VDS,
 and channel-length modulation then left vrep lower than vbn. The readout
-moved from -0.87 to -1.27 mV at typical (itest bench, schematics), and the
+sat at -1.27 mV at typical, against -0.87 mV with the NMOS switch that
+replaced it (itest bench, schematics), and the
 30-sample mismatch record at typical gave a mean of -1.49 mV with its lowest
 sample at -3.63 mV.
 
