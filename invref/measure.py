@@ -170,10 +170,9 @@ def enable_edges(time, enable):
     return rise, crossing(time, enable, level, rise, False)
 
 
-def wake_time(time, enable, output, band, quiet):
+def wake_time(time, output, rise, fall, band, quiet):
     """Time from EN rising to the last exit of the output from the band around
     its value 10 ns before EN falls again."""
-    rise, fall = enable_edges(time, enable)
     end = fall - 10e-9
     if end - rise <= quiet:
         raise MeasureError("EN is high for less than the quiet window")
@@ -188,8 +187,8 @@ def wake_time(time, enable, output, band, quiet):
 def wake_figures(folder):
     """Wake-up time, and how far VOUT dips below its final value on the way."""
     time, (enable, output) = read_wrdata(os.path.join(folder, "wake.txt"), 2)
-    wake = wake_time(time, enable, output, STEP_BAND, WAKE_QUIET)
     rise, fall = enable_edges(time, enable)
+    wake = wake_time(time, output, rise, fall, STEP_BAND, WAKE_QUIET)
     awake = (time >= rise) & (time <= fall)
     final = value_at(time, output, fall - 10e-9)
     return {"wake_us": wake * 1e6, "wake_dip_mv": (final - float(output[awake].min())) * 1e3}
