@@ -8,9 +8,9 @@ vref ref 0 0.75
 
 * leaf blocks wired as the top level wires them, tail read at vdd1
 rsource_leaf ref vin_leaf 5k
-xbias vdd 0 vbn_source vrep pd pd_b en_v en_vb invref_bias
+xbias vdd 0 vbn_source vcn vrep pd pd_b en_v en_vb invref_bias
 vbias vbn_source vbn 0
-xota vin_leaf out_leaf out_leaf vdd vdd1 0 vbn pd_b invref_ota
+xota vin_leaf out_leaf out_leaf vdd vdd1 0 vbn vcn pd_b invref_ota
 vmirror vdd vdd1 0
 xitest vdd 0 vbn out_leaf drain invref_itest
 xtmux vdd 0 drain vrep atest_leaf en_i en_ib en_v en_vb invref_tmux

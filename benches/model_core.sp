@@ -8,12 +8,13 @@ vsel sel_drive 0 0
 * one on VOUT, which the model's testbench carries, and the step bench's load
 * on ATEST. M6 alone draws from stage and the mirror alone from mirror.
 .subckt core_blocks vdd vin vfb vout stage mirror en test sel
-xbias vdd 0 vbn vrep pd pd_b en_v en_vb invref_bias
-xota vin vfb vout stage mirror 0 vbn pd_b invref_ota
+xbias vdd 0 vbn vcn vrep pd pd_b en_v en_vb invref_bias
+xota vin vfb vout stage mirror 0 vbn vcn pd_b invref_ota
 xitest vdd 0 vbn vfb drain invref_itest
 xtmux vdd 0 drain vrep atest en_i en_ib en_v en_vb invref_tmux
 xtctl vdd 0 en test sel en_i en_ib en_v en_vb pd pd_b invref_tctl
 cvbn vbn 0 24f
+cvcn vcn 0 24f
 cdrain drain 0 6f
 cvrep vrep 0 6f
 cen_i en_i 0 4f

@@ -23,7 +23,7 @@ cpin atest 0 1p
 .ic v(vout)={vout_start}
 
 .control
-save en vdd vin vout vsupply#branch
+save en vdd vin vout vsupply#branch xdut.xota.sink xdut.vcn
 tran 1n 5u
 wrdata wake.txt v(en) v(vout)
 
@@ -37,12 +37,19 @@ meas tran fall_low min v(vout) from=4u to=5u
 meas tran fall_high max v(vout) from=4u to=5u
 meas tran fall_peak_a min i(vsupply) from=4u to=5u
 meas tran fall_end_a avg i(vsupply) from=4.8u to=5u
+meas tran fall_rest find v(vout) at=3.99u
+meas tran fall_sink_low min v(xdut.xota.sink) from=4u to=5u
+meas tran fall_vcn_low min v(xdut.vcn) from=4u to=5u
 let fall_low_mv = fall_low*1e3
+let fall_inner_low_mv = 1e3*min(fall_sink_low, fall_vcn_low)
+let fall_move_mv = 1e3*max(vecmax(fall_high - fall_rest), vecmax(fall_rest - fall_low))
 let fall_headroom_mv = (v(vdd)[0] - fall_high)*1e3
 let fall_peak_ua = -fall_peak_a*1e6
 let fall_end_ua = -fall_end_a*1e6
 echo "fall_low_mv = $&fall_low_mv"
 echo "fall_headroom_mv = $&fall_headroom_mv"
+echo "fall_move_mv = $&fall_move_mv"
+echo "fall_inner_low_mv = $&fall_inner_low_mv"
 echo "fall_peak_ua = $&fall_peak_ua"
 echo "fall_end_ua = $&fall_end_ua"
 .endc

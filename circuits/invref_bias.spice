@@ -1,6 +1,6 @@
 * invref_bias: constant-gm beta multiplier with start-up, sources ibias into the OTA's M8
 
-.subckt invref_bias vdd vss ibias vrep pd pd_b en_v en_vb
+.subckt invref_bias vdd vss ibias vcn vrep pd pd_b en_v en_vb
 
 * multiplier core, K = 8
 xm1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA at the current density and length of the OTA pair, so gm1 tracks 1/RB
@@ -21,6 +21,17 @@ xrb4 r3 vss vss rppd w=1u l=18.5u b=0
 xm3 vc vp vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ; long L for mirror accuracy, W/L = 8 lifts vp for the cascode headroom when hot
 xm4 vp vp vdd vdd sg13_lv_pmos w=32u l=4u ng=16
 xm5 ibias vp vdd vdd sg13_lv_pmos w=64u l=4u ng=32 ; twice xm4, 10 uA into M8
+
+* cascode gate of the OTA's M7
+* A diode at the cascode's length stacked on one diode unit of the
+* current-source array puts the cascode's source near vbn, so M7's margin
+* follows its own saturation voltage over the corners. vcn has no
+* power-down switch: pulled down with EN, it cut the cascode off some 20 ns
+* before x1 turned M6 off, and a held VOUT rose by up to 0.2 V. Left alone,
+* it decays through the two diodes once xm11 is off.
+xm11 vcn vp vdd vdd sg13_lv_pmos w=12u l=4u ng=6 ; 6 fingers of xm5, 1.9 uA
+xm12 vcn vcn ncs vss sg13_lv_nmos w=1.2u l=0.5u ng=1 ; 1.6 uA/um against the cascode's 3.3, which splits the room between M7 and the cascode
+xm13 ncs ncs vss vss sg13_lv_nmos w=2u l=5u ng=1 ; one unit
 
 * vbn replica for the test readout
 * Two units of the M5/M7/M8 array at 2 uA each, the density of M8, so vrep sits
@@ -62,6 +73,8 @@ cw_vc vc vss 4f
 cw_nd nd vss 2f
 cw_x x vss 2f
 cw_vrep vrep vss 4f
+cw_vcn vcn vss 4f
+cw_ncs ncs vss 2f
 cw_rep rep vss 2f
 
 .ends invref_bias

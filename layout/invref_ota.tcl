@@ -7,8 +7,9 @@ set m6_w 9;     set m6_l 0.3;    set m6_nf 32
 set pd_w 0.3;   set pd_l 0.5
 set unit_w 2;   set unit_l 5;    set row_nf 10
 set xm8_nf 5
-set rz_w 1;     set rz_l 2.41
-set cc_side 22.65
+set casc_w 6;   set casc_l 0.5;  set casc_nf 10
+set rz_w 1;     set rz_l 2.29
+set cc_side 23.04
 
 # current-source rows, bottom to top
 # M8 takes the middle row and M7 is split into halves below and above it.
@@ -123,6 +124,8 @@ set x_right [expr {$x_last + $unit_pitch / 2.0}]
 set unit_args [list viadrn 0 viasrc 80]
 set tail_x 11.0
 set tail_rows {}
+set sink_x 48.5
+set sink_rows {}
 
 for {set r 0} {$r < $nrows} {incr r} {
     set kind [lindex $rows $r]
@@ -172,12 +175,11 @@ for {set r 0} {$r < $nrows} {incr r} {
     rect m2 0 [expr {$yb + 2.075}] $x_start [expr {$yb + 2.365}]
     set spine_top [expr {$yb + 2.365}]
 
-    # drains onto the out buses, the tail bus or the ibias spine
+    # drains onto the sink bus, the tail bus or the ibias spine
     switch $kind {
         xm7 {
-            foreach x {25.3 35.3 55.3} {
-                rect via3 $x [expr {$yb + 0.695}] [expr {$x + 0.4}] [expr {$yb + 1.305}]
-            }
+            rect via3 [expr {$sink_x + 0.3}] [expr {$yb + 0.695}] [expr {$sink_x + 1.7}] [expr {$yb + 1.305}]
+            lappend sink_rows $yb
         }
         xm5 {
             rect via3 [expr {$tail_x + 0.3}] [expr {$yb + 0.695}] [expr {$tail_x + 0.7}] [expr {$yb + 1.305}]
@@ -308,13 +310,47 @@ rect m1 42.7 70.51 43.0 71.0
 rect via1 42.75 70.7 42.95 70.9
 rect m2 42.7 70.6 43.0 82.145
 
-# out buses: M6 drains, xm7 drains and Cc
+# output cascode
+# It sits half under Cc, where the bottom plate sees only out and sink, and the
+# array's top tie closes its ring. Sources go to the lower strap and drains to
+# the upper one, which carries on up into the out strap.
+set casc_x 52.3
+set casc_y [expr {$y_top + 1.0}]
+set casc_top [expr {$casc_y + $casc_w + 0.6}]
+set casc_first [col $casc_x $casc_l $casc_nf 0]
+set casc_last [col $casc_x $casc_l $casc_nf $casc_nf]
+mos xm7c sg13_lv_nmos $casc_x $casc_y $casc_w $casc_l $casc_nf bottom viasrc 80 viadrn 80
+foreach x [list [expr {$casc_first - 0.88}] [expr {$casc_last + 0.72}]] {
+    ptap $x [expr {$y_top + 0.07}] [expr {$x + 0.16}] [expr {$casc_top + 0.16}]
+}
+ptap [expr {$casc_first - 0.88}] $casc_top [expr {$casc_last + 0.88}] [expr {$casc_top + 0.16}]
+rect m3 [expr {$casc_first - 0.3}] [expr {$casc_y + 0.7}] [expr {$casc_last + 0.3}] [expr {$casc_y + 2.5}]
+rect m3 [expr {$casc_first - 0.3}] [expr {$casc_y + 3.1}] [expr {$casc_last + 0.3}] 67.5
+for {set k 0} {$k <= $casc_nf} {incr k} {
+    set x [col $casc_x $casc_l $casc_nf $k]
+    if {$k % 2 == 0} {
+        drop $x [expr {$casc_y + 0.8}] [expr {$casc_y + 2.4}]
+    } else {
+        drop $x [expr {$casc_y + 3.3}] [expr {$casc_y + 5.2}]
+    }
+}
+
+# sink bus from the xm7 rows
+rect m4 $sink_x [expr {[lindex $sink_rows 0] + 0.6}] [expr {$sink_x + 2.0}] [expr {$casc_y + 2.5}]
+rect via3 [expr {$sink_x + 0.3}] [expr {$casc_y + 0.9}] [expr {$sink_x + 1.7}] [expr {$casc_y + 2.3}]
+
+# vcn from the gate bar out to the right edge
+rect m2 $casc_last [expr {$casc_y - 0.365}] 71.125 [expr {$casc_y - 0.075}]
+
+# out: M6 drains, cascode drains, Cc and the pin bus
 foreach x {25.0 35.0} {
-    rect m4 $x 1.5 [expr {$x + 1.0}] 77.1
+    rect m4 $x 63.5 [expr {$x + 1.0}] 77.1
     rect via3 [expr {$x + 0.2}] 64.0 [expr {$x + 0.8}] 67.0
     rect via3 [expr {$x + 0.2}] 73.44 [expr {$x + 0.8}] 76.44
 }
-rect m4 55.0 0.14 57.0 57.1
+rect m3 41.5 63.5 $casc_first 67.5
+rect m4 55.0 0.14 57.0 [expr {$casc_y + 5.5}]
+rect via3 55.3 [expr {$casc_y + 3.3}] 56.7 [expr {$casc_y + 5.3}]
 
 # Rz with its ring on vss and tied to the array's top tie, far end up to
 # Cc's bottom plate
@@ -326,10 +362,10 @@ rect m1 [expr {$rz_x - 0.3}] [expr {$y_top + 0.05}] [expr {$rz_x + 0.3}] [expr {
 vias [expr {$rz_x - 0.2}] [expr {$rz_top - 0.2}] [expr {$rz_x + 0.2}] [expr {$rz_top + 0.2}] 2 5
 rect m5 [expr {$rz_x - 0.26}] [expr {$rz_top - 0.26}] 47.6 [expr {$rz_top + 0.26}]
 
-# Cc, top plate brought down clear of the bottom plate
-place xcc cap_cmim 59.2 70.22 w $cc_side l $cc_side
-rect m6 54.5 54.8 57.5 59.3
-vias 54.9 55.2 57.1 57.0 4 6
+# Cc, top plate brought out on its left side onto the out strap
+place xcc cap_cmim 59.005 70.025 w $cc_side l $cc_side
+vias 44.2 63.8 46.2 67.2 3 6
+rect m6 43.8 63.4 48.5 67.6
 
 # ports
 pin inp m2 0 62.875 0.8 63.165
@@ -343,6 +379,7 @@ pin vdd1 m3 8.14 74.84 9.86 82.145
 vias 20.2 0.2 21.8 0.5 1 2
 pin vss m2 20.14 0 21.86 0.56
 pin ibias m2 0 0.6 0.38 1.6
+pin vcn m2 70.4 55.235 71.125 55.525
 pin pd_b m2 42.7 81.5 43.0 82.145
 
 writeall force

@@ -90,6 +90,8 @@ def test_wake_bench(tmp_path, start):
     assert figures["fall_headroom_mv"] == pytest.approx(449.0, abs=0.01)
     assert figures["fall_peak_ua"] == pytest.approx(170.0, abs=0.1)
     assert figures["fall_end_ua"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fall_move_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["fall_inner_low_mv"] == pytest.approx(0.0, abs=0.01)
     wake = measure.wake_figures(str(tmp_path))["wake_us"]
     if start == "0.75":
         assert wake == 0.0

@@ -43,9 +43,15 @@ MIRROR_L_UM = 0.5
 M6_GM_ID = 22.5
 MIRROR_FINGERS, DRIVER_FINGERS = 6, 64   # same finger width in the mirror and the driver
 FINGER_STEP_UM = 0.5
-CC_F = 0.773e-12
+CC_F = 0.80e-12
 RZ_W_UM = 1.0
 RZ_WINDOW_FRACTION = 0.97   # Rz*gm6 against the top of its window, at the corner nearest it
+# output cascode on M7 and its gate leg in the bias: a PMOS leg of 6 mirror
+# fingers into a diode at the cascode's density stacked on one diode unit, so
+# the cascode's source sits near vbn
+CASCODE_W_UM, CASCODE_L_UM, CASCODE_FINGERS = 60.0, 0.5, 10
+LEG_UA = IBIAS_UA * 6 / 32
+LEG_DIODE_W_UM, LEG_DIODE_L_UM = 1.2, 0.5
 SOURCE_OHM = 5e3
 LOAD_F = 2e-12
 WIRE_F_PER_UM = 0.2e-15
@@ -210,20 +216,34 @@ def operating_point(tables, corner, level, sizes, scale=None):
     def unit(quantity, vds):
         return nmos.lookup(quantity, UNIT_L_UM, vds, 0.0, id_w=unit_density)
 
+    # cascode gate from the bias leg, then the cascode's source (sink)
+    leg_current = LEG_UA * 1e-6 * scale
+    ncs = nmos.lookup("vgs", UNIT_L_UM, 0.4, 0.0, id_w=leg_current / (UNIT_W_UM * 1e-6))
+    vcn = ncs + nmos.lookup("vgs", LEG_DIODE_L_UM, 0.3, ncs,
+                            id_w=leg_current / (LEG_DIODE_W_UM * 1e-6))
+    cascode_density = i7 / (CASCODE_W_UM * 1e-6)
+    sink = ncs
+    for _ in range(30):
+        sink = vcn - nmos.lookup("vgs", CASCODE_L_UM, level - sink, sink, id_w=cascode_density)
+
+    def cascode(quantity):
+        return nmos.lookup(quantity, CASCODE_L_UM, level - sink, sink, id_w=cascode_density)
+
     gm1 = i1 * n("gm_id", x1 - tail)
     gds2 = i1 * n("gds_id", x1 - tail)
     gds4 = i1 * mirror("gds_id", vsg6)
     gm3 = i1 * mirror("gm_id", vsg3)
     gm6 = i7 * driver("gm_id")
     gds6 = i7 * driver("gds_id")
-    gds7 = i7 * unit("gds_id", level)
+    # M7 seen through its cascode, body effect left out
+    gds7 = i7 * unit("gds_id", sink) * cascode("gds_id") / cascode("gm_id")
     gain = gm1 / (gds2 + gds4) * gm6 / (gds6 + gds7)
 
     # capacitances
     pair_w = PAIR_W_UM * 1e-6
     mirror_w = sizes.mirror_w_um * 1e-6
     driver_w = sizes.driver_w_um * 1e-6
-    sink_w = counts["m7"] * UNIT_W_UM * 1e-6
+    cascode_w = CASCODE_W_UM * 1e-6
     wire = {node: WIRE_F_PER_UM * length for node, length in ROUTE_UM.items()}
     cc = cmim_farad(sizes.cc_side_um, sizes.cc_side_um, cap_factor)
     cgd6 = driver_w * driver("cgd_w")
@@ -234,7 +254,7 @@ def operating_point(tables, corner, level, sizes, scale=None):
                + mirror_w * mirror("cdd_w", vsg6) + wire["x1"])
     c1 = c1_node + c_plate
     cgg1 = pair_w * n("cgg_w", d3 - tail)
-    c2 = (LOAD_F + driver_w * driver("cdd_w") + sink_w * unit("cdd_w", level)
+    c2 = (LOAD_F + driver_w * driver("cdd_w") + cascode_w * cascode("cdd_w")
           + cgg1 + wire["out"])
     cd3 = (2 * mirror_w * mirror("cgg_w", vsg3) + pair_w * n("cdd_w", d3 - tail)
            + mirror_w * mirror("cjd_w", vsg3) + wire["d3"])
@@ -256,6 +276,8 @@ def operating_point(tables, corner, level, sizes, scale=None):
     vdsat2 = n("vdsat", x1 - tail)
     vdsat5 = unit("vdsat", tail)
     vdsat6 = driver("vdsat")
+    vdsat7 = unit("vdsat", sink)
+    vdsat_cascode = cascode("vdsat")
     return {
         "scale": scale, "vdd": vdd, "i1": i1, "i7": i7, "ibias": IBIAS_UA * 1e-6 * scale,
         "x1": x1, "tail": tail, "d3": d3, "vgs1": level - tail, "vsg6": vsg6,
@@ -264,8 +286,9 @@ def operating_point(tables, corner, level, sizes, scale=None):
         "c_input": c_input, "rz": rz, "rz_gm6": rz * gm6, "rz_top": 1 + c2 / cc_total,
         "gbw": gbw, "fp2": fp2, "fp3": fp3, "fmirror": fmirror, "finput": finput,
         "fzero": fzero, "ugf": ugf, "pm": pm,
-        "vdsat2": vdsat2, "vdsat5": vdsat5, "vdsat6": vdsat6,
-        "supply": IBIAS_UA * 1e-6 * scale * 2 + currents["m5"] + i7,
+        "vdsat2": vdsat2, "vdsat5": vdsat5, "vdsat6": vdsat6, "vdsat7": vdsat7,
+        "vdsat_cascode": vdsat_cascode, "sink": sink, "vcn": vcn,
+        "supply": IBIAS_UA * 1e-6 * scale * 2 + leg_current + currents["m5"] + i7,
     }
 
 
@@ -276,6 +299,8 @@ def headroom(tables, corner, sizes, scale=None):
         "input_top": top["x1"] - top["tail"] - top["vdsat2"],
         "output_top": top["vdd"] - 0.85 - top["vdsat6"],
         "input_bottom": bottom["tail"] - bottom["vdsat5"],
+        "sink": min(top["sink"] - top["vdsat7"], bottom["sink"] - bottom["vdsat7"]),
+        "cascode": 0.65 - bottom["sink"] - bottom["vdsat_cascode"],
     }
 
 
@@ -291,6 +316,9 @@ def print_report(tables, sizes):
         ("m3", "pmos", sizes.mirror_w_um, MIRROR_L_UM, MIRROR_FINGERS, point["i1"], point["gm3"] / point["i1"]),
         ("m4", "pmos", sizes.mirror_w_um, MIRROR_L_UM, MIRROR_FINGERS, point["i1"], point["gm3"] / point["i1"]),
         ("m6", "pmos", sizes.driver_w_um, DRIVER_L_UM, DRIVER_FINGERS, point["i7"], point["gm_id6"]),
+        ("m7c", "nmos", CASCODE_W_UM, CASCODE_L_UM, CASCODE_FINGERS, point["i7"],
+         tables["nmos", "typical"].lookup("gm_id", CASCODE_L_UM, 0.75 - point["sink"], point["sink"],
+                                          id_w=point["i7"] / (CASCODE_W_UM * 1e-6))),
     ]
     nmos = tables["nmos", "typical"]
     for name in ("m5", "m7", "m8"):
@@ -318,6 +346,7 @@ def print_report(tables, sizes):
         ("Rz*C1 pole MHz", "fp3", 1e-6, ".0f"), ("mirror MHz", "fmirror", 1e-6, ".0f"),
         ("input MHz", "finput", 1e-6, ".0f"), ("UGF MHz", "ugf", 1e-6, ".1f"),
         ("PM deg", "pm", 1, ".1f"), ("x1 V", "x1", 1, ".3f"), ("tail V", "tail", 1, ".3f"),
+        ("vcn V", "vcn", 1, ".3f"), ("sink V", "sink", 1, ".3f"),
     ]
     results = {corner: operating_point(tables, corner, 0.75, sizes) for corner in CORNERS}
     gains = {corner: [operating_point(tables, corner, level, sizes)["gain_db"]
@@ -329,7 +358,8 @@ def print_report(tables, sizes):
     for index, level in enumerate(OUTPUT_LEVELS):
         print(f"{f'A0 dB at {level:.2f}':18}" + "".join(f"{gains[corner][index]:>11.1f}" for corner in CORNERS))
     for key, label in (("input_top", "room top mV"), ("output_top", "room out mV"),
-                       ("input_bottom", "room bottom mV")):
+                       ("input_bottom", "room bottom mV"), ("sink", "room M7 mV"),
+                       ("cascode", "room cascode mV")):
         print(f"{label:18}" + "".join(f"{rooms[corner][key] * 1e3:>11.0f}" for corner in CORNERS))
     short = [f"{corner} {key}" for corner in ("slow_hot", "slow_cold")
              for key, value in rooms[corner].items() if value < HEADROOM_MARGIN]

@@ -23,3 +23,46 @@ hold for settling without ringing, and the power is back where a fifth of
 the mismatch samples exceed 0.4 mW (doc/notes, power under mismatch). Cc down
 by a tenth instead costs about 4.5 deg at fast_cold as well. We keep the row
 listed as a stretch row.
+
+With the output cascode
+-----------------------
+
+The power that the cascode freed (0.341 mW at typical, doc/notes, loop gain
+at 0.85 V) gave room for one more try at 40 tail units: the pair at 16 um,
+the mirror at 8 fingers of 9 um, a copy of 4 units with its cascode at
+3.2 um, M7 at 110 units and Cc at 0.95 pF (cap_cmim 25.1 um square), Rz
+unchanged. Loop runs on the schematic (``signoff sim signoff/invref.toml loop
+--schematic`` with the circuit so changed) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UGF
+     - Phase margin
+     - Gain at 0.85 V
+   * - typical
+     - 63.6 MHz
+     - 58.3 deg
+     - 61.6 dB
+   * - slow_hot
+     - 51.5 MHz
+     - 64.0 deg
+     - 55.2 dB
+   * - slow_cold
+     - 54.6 MHz
+     - 61.8 deg
+     - 59.4 dB
+   * - fast_cold
+     - 78.6 MHz
+     - 52.0 deg
+     - 65.2 dB
+
+The stretch is met at every corner and the power at typical is 0.389 mW, but
+30 fixed-seed mismatch samples of the power bench at typical put 5 samples
+above 0.4 mW (0.365 to 0.412 mW, against 0.320 to 0.361 mW with the circuit
+as taken). The phase margin at fast_cold leaves little for the ADC's pin and
+route: a load sweep at fast_cold keeps 50 deg only up to about 2.3 pF,
+against 2.8 pF as taken. With M7 at 100 units and Cc at 0.91 pF the loop
+gave 52.5 MHz at slow_hot and 49.1 deg at fast_cold. We keep the row
+listed as a stretch row.

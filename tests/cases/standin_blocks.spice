@@ -4,15 +4,18 @@
 * a copy of 6.12 uA (tail/10 + 2 %), and 100 kOhm in the vbn gate. The vbn
 * replica is 10 uA into 40 kOhm as well, and runs only while en_vb is low.
 * With pd_b low every current stops and the follower's output opens.
+* The stand-in OTA has no cascode, so vcn only sees 100 kOhm to vss, and its
+* sink sits at 0.3 V while pd_b is high.
 * The power-down switching is a tanh step 20 mV wide: a sw switch read open
 * in the AC analysis, and a ternary jump stalled the start-up ramp.
-.subckt invref_bias vdd vss ibias vrep pd pd_b en_v en_vb
+.subckt invref_bias vdd vss ibias vcn vrep pd pd_b en_v en_vb
+rcascode vcn vss 100k
 bbias vdd ibias i = 10u*0.5*(1 + tanh((v(pd_b) - 0.6)/20m))
 breplica vdd vrep i = 10u*0.5*(1 - tanh((v(en_vb) - 0.6)/20m))
 rreplica vrep vss 40k
 .ends invref_bias
 
-.subckt invref_ota inp inn out vdd vdd1 vss ibias pd_b
+.subckt invref_ota inp inn out vdd vdd1 vss ibias vcn pd_b
 rdiode ibias vss 40k
 btail vdd1 vss i = 60u*0.5*(1 + tanh((v(pd_b) - 0.6)/20m))
 bstage vdd vss i = v(vdd, vss)/12k*0.5*(1 + tanh((v(pd_b) - 0.6)/20m))
@@ -22,6 +25,7 @@ efollow drive vss inp vss 1
 esupply shifted drive ripple vss 0.01
 voffset driven shifted dc 1m
 boutput driven out i = v(driven, out)*0.5*(1 + tanh((v(pd_b) - 0.6)/20m))
+bsink sink vss v = 0.3*0.5*(1 + tanh((v(pd_b) - 0.6)/20m))
 .ends invref_ota
 
 .subckt invref_itest vdd vss ibias sense drain
