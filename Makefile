@@ -47,9 +47,9 @@ logic:
 test: setup tables model
 	$(PYTHON) -m pytest -q tests
 
-# whole circuit at the typical corner, one bench after another
+# whole circuit at the typical corner, the runs of every bench side by side
 typical: setup layout model
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(JOBS)
 
 # corners the ranges allow besides the signed-off four, outside CI; one
 # corner a job, so make -j runs them side by side

@@ -131,17 +131,63 @@ def startup_figures(folder):
     return {"ready_us": ready_time(time, output, end_of_ramp, STEP_BAND, 2e-6) * 1e6}
 
 
-def testmode_figures(folder):
-    """Dip of vbn and settling of ATEST while TEST is high with SEL high, from 1 to 6 us."""
-    time, (bias, readout) = read_wrdata(os.path.join(folder, "testmode.txt"), 2)
+# testmode scenarios, as numbered in benches/testmode.sp: the figure of VOUT's
+# move that each prints, and the last edge, at which TEST falls or SEL rises
+TESTMODE_SCENARIOS = {
+    1: ("vout_sel_low_mv", 6e-6),
+    2: ("vout_sel_low_mv", 6e-6),
+    3: ("vout_sel_low_mv", 6e-6),
+    4: ("vout_sel_high_mv", 6e-6),
+    5: ("vout_sel_high_mv", 6e-6),
+    6: ("vout_sel_high_mv", 6e-6),
+    7: ("kick_swap_mv", 1e-6),
+}
+TESTMODE_READOUT = 4
+TESTMODE_REST = 0.9e-6
+TESTMODE_QUIET = 2e-6
+
+
+def testmode_scenario(value):
+    if value is None:
+        raise MeasureError("no scenario: give one or set SIGNOFF_SCENARIO")
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"scenario {value!r} is not a number") from None
+    if number not in TESTMODE_SCENARIOS:
+        raise MeasureError(f"there is no scenario {value}; there are 1 to {len(TESTMODE_SCENARIOS)}")
+    return int(number)
+
+
+def testmode_figures(folder, scenario=None):
+    """VOUT's largest move from its rest at 0.9 us in one scenario of the testmode
+    bench; with SEL high and a 10 pF meter, also the dip of vbn and the settling
+    of ATEST while TEST is high, from 1 to 6 us."""
+    if scenario is None:
+        scenario = os.environ.get("SIGNOFF_SCENARIO")
+    time, (output, bias, readout) = read_wrdata(os.path.join(folder, "testmode.txt"), 3)
+    number = testmode_scenario(scenario)
+    name, last_edge = TESTMODE_SCENARIOS[number]
+    end = last_edge + TESTMODE_QUIET
+    if time[-1] < end - 1e-12:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before VOUT has had until {end:g} s to settle")
+    rest = value_at(time, output, TESTMODE_REST)
+    after = time >= TESTMODE_REST
+    moved = np.abs(output[after] - rest)
+    # a largest move near the end means the run was cut while VOUT still moved
+    peak = float(time[after][moved.argmax()])
+    if peak > time[-1] - TESTMODE_QUIET / 2:
+        raise MeasureError(f"VOUT moves most at {peak:g} s, within {TESTMODE_QUIET / 2:g} s of the end of the run")
+    figures = {name: float(moved.max()) * 1e3}
+    if number != TESTMODE_READOUT:
+        return figures
+
     # the final value is taken 10 ns before TEST falls
     entry, leave = 1e-6, 5.99e-6
-    if time[-1] < leave:
-        raise MeasureError(f"the run ends at {time[-1]:g} s, before TEST falls at {leave:g} s")
     before = value_at(time, bias, entry)
-    after = time >= entry
-    return {
-        "vbn_dip_mv": (before - float(bias[after].min())) * 1e3,
+    entered = time >= entry
+    return figures | {
+        "vbn_dip_mv": (before - float(bias[entered].min())) * 1e3,
         "readout_us": settling_time(time, readout, entry, leave, STEP_BAND) * 1e6,
     }
 

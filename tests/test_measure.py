@@ -73,27 +73,145 @@ def test_follower_error_signs(tmp_path):
     assert figures["swing_error_mv"] == pytest.approx(-4.0, abs=0.01)
 
 
-# entry into the vbn readout
+# testmode scenarios
 
-def test_testmode_known_answer(tmp_path):
-    time = np.linspace(0.0, 11e-6, 11001)
-    after = np.clip(time - 1e-6, 0.0, None)
-    dip = np.interp(time, [0.0, 1e-6, 1.1e-6, 2e-6, 11e-6], [0.0, 0.0, 0.2, 0.0, 0.0])
-    bias = 0.4 - dip
-    readout = np.where(time < 1e-6, 0.0, 0.4 * (1 - np.exp(-after / 0.25e-6)))
-    # TEST falls at 6 us and the readout goes open
-    readout = np.where(time < 6e-6, readout, 0.0)
-    write_wrdata(tmp_path / "testmode.txt", time, bias, readout)
-    figures = measure.testmode_figures(str(tmp_path))
+def write_testmode(folder, end=8e-6, output=None, bias=None, readout=None):
+    """A testmode run on a 1 ns grid; VOUT, vbn and ATEST rest at 0.75, 0.4 and 0 V."""
+    time = np.linspace(0.0, end, int(round(end / 1e-9)) + 1)
+    rest = np.full_like(time, 0.75)
+    write_wrdata(folder / "testmode.txt", time,
+                 rest if output is None else output(time),
+                 rest - 0.35 if bias is None else bias(time),
+                 np.zeros_like(time) if readout is None else readout(time))
+
+
+def kicks(first, second, at=6e-6):
+    """VOUT kicked by `first` volts as TEST rises at 1 us and by `second` at `at`,
+    each decaying with 100 ns."""
+    def output(time):
+        moved = np.zeros_like(time)
+        for kick, edge in ((first, 1e-6), (second, at)):
+            # the edge falls on a sample within rounding
+            since = time - edge
+            moved += np.where(since > -1e-15, kick * np.exp(-np.clip(since, 0, None) / 100e-9), 0.0)
+        return 0.75 + moved
+    return output
+
+
+@pytest.mark.parametrize("scenario, name", [
+    (1, "vout_sel_low_mv"), (2, "vout_sel_low_mv"), (3, "vout_sel_low_mv"),
+    (5, "vout_sel_high_mv"), (6, "vout_sel_high_mv"),
+])
+def test_testmode_figure_of_each_scenario(tmp_path, scenario, name):
+    write_testmode(tmp_path, output=kicks(0.3e-3, -0.5e-3))
+    figures = measure.testmode_figures(str(tmp_path), str(scenario))
+    assert figures == {name: pytest.approx(0.5, abs=1e-6)}
+
+
+def test_testmode_sel_rising_known_answer(tmp_path):
+    write_testmode(tmp_path, end=3e-6, output=kicks(0.44e-3, 0.0, at=2e-6))
+    assert measure.testmode_figures(str(tmp_path), "7") == {"kick_swap_mv": pytest.approx(0.44, abs=1e-6)}
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, -0.5e-3), (-0.5e-3, 0.3e-3), (0.5e-3, -0.3e-3), (-0.3e-3, 0.5e-3)])
+def test_testmode_largest_move_either_way(tmp_path, first, second):
+    write_testmode(tmp_path, output=kicks(first, second))
+    assert measure.testmode_figures(str(tmp_path), "5")["vout_sel_high_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_testmode_rest_is_taken_at_900_ns(tmp_path):
+    # VOUT still settles from 0.7 V during the first 0.5 us, before the rest
+    def output(time):
+        return np.where(time < 0.5e-6, 0.7, kicks(0.2e-3, -0.1e-3)(time))
+    write_testmode(tmp_path, output=output)
+    assert measure.testmode_figures(str(tmp_path), "1")["vout_sel_low_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_testmode_readout_known_answer(tmp_path):
+    def bias(time):
+        return 0.4 - np.interp(time, [0.0, 1e-6, 1.1e-6, 2e-6, 8e-6], [0.0, 0.0, 0.2, 0.0, 0.0])
+
+    def readout(time):
+        after = np.clip(time - 1e-6, 0.0, None)
+        charging = np.where(time < 1e-6, 0.0, 0.4 * (1 - np.exp(-after / 0.25e-6)))
+        # TEST falls at 6 us and the readout goes open
+        return np.where(time < 6e-6, charging, 0.0)
+
+    write_testmode(tmp_path, output=kicks(0.48e-3, -0.23e-3), bias=bias, readout=readout)
+    figures = measure.testmode_figures(str(tmp_path), "4")
+    assert figures["vout_sel_high_mv"] == pytest.approx(0.48, abs=1e-6)
     assert figures["vbn_dip_mv"] == pytest.approx(200.0, abs=0.1)
     assert figures["readout_us"] == pytest.approx(0.25 * math.log(0.4 / 2e-3), abs=0.01)
 
 
-def test_testmode_run_too_short(tmp_path):
-    time = np.linspace(0.0, 5e-6, 501)
-    write_wrdata(tmp_path / "testmode.txt", time, np.full_like(time, 0.4), np.full_like(time, 0.4))
-    with pytest.raises(measure.MeasureError, match="before TEST falls"):
-        measure.testmode_figures(str(tmp_path))
+@pytest.mark.parametrize("scenario", ["1", "5", "6", "7"])
+def test_testmode_readout_only_in_its_scenario(tmp_path, scenario):
+    write_testmode(tmp_path, output=kicks(0.1e-3, 0.1e-3))
+    assert set(measure.testmode_figures(str(tmp_path), scenario)) == {
+        measure.TESTMODE_SCENARIOS[int(scenario)][0]}
+
+
+@pytest.mark.parametrize("scenario, end", [("1", 7.9e-6), ("4", 6e-6), ("7", 2.9e-6)])
+def test_testmode_run_too_short(tmp_path, scenario, end):
+    write_testmode(tmp_path, end=end)
+    with pytest.raises(measure.MeasureError, match="before VOUT has had"):
+        measure.testmode_figures(str(tmp_path), scenario)
+
+
+@pytest.mark.parametrize("scenario, end, drift_from", [("2", 8e-6, 7.5e-6), ("7", 3e-6, 2.2e-6)])
+def test_testmode_vout_still_moving_at_the_end(tmp_path, scenario, end, drift_from):
+    def output(time):
+        return kicks(0.3e-3, 0.0)(time) - 1e-3 * np.clip(time - drift_from, 0.0, None) / 1e-6
+    write_testmode(tmp_path, end=end, output=output)
+    with pytest.raises(measure.MeasureError, match="of the end of the run"):
+        measure.testmode_figures(str(tmp_path), scenario)
+
+
+@pytest.mark.parametrize("scenario, message", [
+    (None, "no scenario"), ("0", "no scenario 0"), ("8", "no scenario 8"), ("4.5", "no scenario 4.5"),
+    ("nan", "no scenario nan"), ("high", "not a number"), ("", "not a number"),
+])
+def test_testmode_scenario_must_be_known(tmp_path, monkeypatch, scenario, message):
+    monkeypatch.delenv("SIGNOFF_SCENARIO", raising=False)
+    write_testmode(tmp_path)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.testmode_figures(str(tmp_path), scenario)
+
+
+def test_testmode_scenario_as_signoff_gives_it(tmp_path):
+    write_testmode(tmp_path, output=kicks(0.3e-3, 0.0))
+    assert measure.testmode_figures(str(tmp_path), "6.0") == {"vout_sel_high_mv": pytest.approx(0.3, abs=1e-6)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 0.75 0 0.4 0 0\n1e-9 0.75 1e-9 0.4 1e-9 0\n",
+    "0 0.4 0 0\n1e-9 0.4 1e-9 0\n2e-9 0.4 2e-9 0\n",
+    "0 0.75 0 0.4 0 0\n1e-9 0.75 1e-9 0.4\n2e-9 0.75 2e-9 0.4 2e-9 0\n",
+    "0 0.75 0 0.4 0 0\n1e-9 inf 1e-9 0.4 1e-9 0\n2e-9 0.75 2e-9 0.4 2e-9 0\n",
+    "0 0.75 0 0.4 0 0\n1e-9 0.75 1e-9 0.4v 1e-9 0\n2e-9 0.75 2e-9 0.4 2e-9 0\n",
+    "0 0.75 0 0.4 0 0\n2e-9 0.75 2e-9 0.4 2e-9 0\n1e-9 0.75 1e-9 0.4 1e-9 0\n",
+])
+def test_testmode_garbled_waveform(tmp_path, text):
+    (tmp_path / "testmode.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.testmode_figures(str(tmp_path), "4")
+
+
+def test_testmode_cli_takes_the_scenario_from_signoff(tmp_path, monkeypatch, capsys):
+    write_testmode(tmp_path, end=3e-6, output=kicks(0.44e-3, 0.0, at=2e-6))
+    monkeypatch.setenv("SIGNOFF_SCENARIO", "7")
+    assert measure.main(["testmode", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed.keys() == {"kick_swap_mv"}
+    assert float(printed["kick_swap_mv"]) == pytest.approx(0.44, abs=1e-5)
+
+
+def test_testmode_cli_fails_without_scenario(tmp_path, monkeypatch, capsys):
+    write_testmode(tmp_path)
+    monkeypatch.delenv("SIGNOFF_SCENARIO", raising=False)
+    assert measure.main(["testmode", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
 
 
 # missing and garbled waveforms
