@@ -7,7 +7,7 @@ BENCHES := loop step offset itest power psrr startup testmode headroom wake mode
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback plots results signoff clean layout layout-plot
+.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot
 
 all: setup tables sizing model flow
 
@@ -110,6 +110,22 @@ kickback-model-%: layout build/model/invref.osdi
 	signoff sim tools/kickback.toml kickback_model --corner $* -j 1 \
 	    --out build/kickback/model/$* > build/kickback/model-$*.txt
 
+# phase margin against load and PSRR against frequency, outside CI; each
+# signoff sim runs its two corners side by side on CURVE_JOBS cores
+LOAD_CORNERS := typical fast_cold
+PSRR_CORNERS := typical slow_hot
+CURVE_LOADS := 1.5p,2p,2.5p,3p,3.5p,4p,4.5p,5p,6p
+CURVE_JOBS ?= 2
+curves: setup layout model
+	@mkdir -p build/curves
+	signoff sim tools/curves.toml load_margin --corner $(subst $(space),$(comma),$(LOAD_CORNERS)) \
+	    --at load=$(CURVE_LOADS) -j $(CURVE_JOBS) --out build/curves/load > build/curves-load.txt
+	signoff sim tools/curves.toml psrr_curve --corner $(subst $(space),$(comma),$(PSRR_CORNERS)) \
+	    -j $(CURVE_JOBS) --out build/curves/psrr > build/curves-psrr.txt
+	$(PYTHON) tools/curves.py --load-runs build/curves/load/spec/load_margin --load-corners $(LOAD_CORNERS) \
+	    --psrr-runs build/curves/psrr/spec/psrr_curve --psrr-corners $(PSRR_CORNERS) \
+	    --plots doc/plots --record build/curves.txt --run "make curves"
+
 # our own LU.b and wide-metal spacing check on the built core
 kit_rules: layout
 	$(PYTHON) tools/kit_rules.py build/layout/invref_ota.gds
@@ -131,10 +147,11 @@ signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/invref_ota.toml
 
-# datasheet table from the last signoff run
+# datasheet table from the last signoff run, with the mean of its offset samples
 results: setup
 	$(PYTHON) tools/datasheet.py build/signoff/invref/spec/values.csv doc/results.rst \
-	    --run "signoff run $(CONFIG)" --config signoff/invref.limits.toml $(CONFIG)
+	    --run "signoff run $(CONFIG)" --config signoff/invref.limits.toml $(CONFIG) \
+	    --offset-samples build/signoff/invref/spec/offset
 
 # core layout: Magic places and wires the kit's generators, then the rppd
 # cells get the EXTBlock layer that Magic does not write

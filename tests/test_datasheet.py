@@ -46,3 +46,52 @@ def test_source_names_the_model_and_the_logic():
     assert datasheet.source_text({"figure": "model.rise_error_pct"}, {"schematic"}, drawn).startswith("model")
     assert "RTL" in datasheet.source_text({"figure": "logic.failures"}, {"configured"}, drawn)
     assert datasheet.source_text({"figure": "loop.ugf_mhz"}, {"schematic"}, drawn).startswith("extracted invref_ota")
+
+
+OFFSET_ROWS = [{"name": "offset_sigma", "figure": "offset.offset_mv", "samples": 3, "unit": "mV"}]
+
+
+def write_offset_samples(folder, samples):
+    for number, value in enumerate(samples, start=1):
+        run = folder / f"typical_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"ngspice header\noffset_mv = {value}\n")
+
+
+def offset_values(sigma):
+    return {"offset_sigma": {"typical, sigma of 3 samples": [sigma]}}
+
+
+@pytest.mark.parametrize("samples", [[1.0, 2.0, 3.0], [3.0, 1.0, 2.0]])
+def test_offset_mean_beside_sigma(tmp_path, samples):
+    write_offset_samples(tmp_path, samples)
+    lines = datasheet.offset_lines(OFFSET_ROWS, offset_values(1.0), tmp_path)
+    row = lines.index("   * - Input offset (mV)")
+    assert lines[row + 1:row + 5] == ["     - 2", "     - 1", "     - 1", "     - 3"]
+
+
+def test_offset_samples_missing_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.offset_lines(OFFSET_ROWS, offset_values(1.0), tmp_path / "absent")
+    with pytest.raises(SystemExit):
+        datasheet.offset_lines(OFFSET_ROWS, offset_values(1.0), tmp_path)
+
+
+def test_offset_samples_of_another_run_fail(tmp_path):
+    write_offset_samples(tmp_path, [1.0, 2.0, 3.0])
+    with pytest.raises(SystemExit):
+        datasheet.offset_lines(OFFSET_ROWS, offset_values(1.1), tmp_path)
+    with pytest.raises(SystemExit):
+        datasheet.offset_lines(OFFSET_ROWS, {}, tmp_path)
+
+
+def test_offset_sample_count_must_match_the_row(tmp_path):
+    write_offset_samples(tmp_path, [1.0, 3.0])
+    with pytest.raises(SystemExit):
+        datasheet.offset_lines(OFFSET_ROWS, {"offset_sigma": {"typical": [2 ** 0.5]}}, tmp_path)
+
+
+def test_garbled_offset_sample_fails(tmp_path):
+    write_offset_samples(tmp_path, [1.0, 2.0, "3.0.1"])
+    with pytest.raises(SystemExit):
+        datasheet.offset_lines(OFFSET_ROWS, offset_values(1.0), tmp_path)

@@ -2,7 +2,10 @@
 
 import argparse
 import csv
+import math
 import tomllib
+
+import mismatch
 
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
@@ -51,6 +54,8 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--run", required=True, help="the run that made the values")
     parser.add_argument("--config", nargs="+", required=True)
+    parser.add_argument("--offset-samples", required=True,
+                        help="the run's folder of the offset row's samples, CORNER_sample_N")
     args = parser.parse_args()
 
     values = {}
@@ -87,9 +92,41 @@ def main():
             else:
                 lines.append(f"     - {min(found):.4g} to {max(found):.4g}")
         lines.append(f"     - {source_text(row, netlists[name], drawn)}")
+    lines += offset_lines(rows, values, args.offset_samples)
     lines += figure_of_merit(values)
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+OFFSET_ROW = "offset_sigma"
+
+
+def offset_lines(rows, values, folder):
+    """Mean beside the sigma of the offset row, from the same run's samples."""
+    row = next((row for row in rows if row["name"] == OFFSET_ROW), None)
+    if row is None or "samples" not in row:
+        raise SystemExit(f"no {OFFSET_ROW} row with samples in the configuration")
+    figure = row["figure"].split(".")[1]
+    try:
+        summary = mismatch.summarise(mismatch.collect(folder), figure)
+    except (mismatch.MismatchError, OSError) as error:
+        raise SystemExit(f"offset samples: {error}") from error
+    if summary["count"] != row["samples"]:
+        raise SystemExit(f"{folder}: {summary['count']} samples, the {OFFSET_ROW} row takes {row['samples']}")
+    # A sigma that differs from the row's own shows samples of another run.
+    sigma = [value for where, found in values.get(OFFSET_ROW, {}).items()
+             if where.split()[0].rstrip(",") == "typical" for value in found]
+    if len(sigma) != 1:
+        raise SystemExit(f"values hold no single typical {OFFSET_ROW} figure")
+    if not math.isclose(summary["sigma"], sigma[0], rel_tol=1e-3):
+        raise SystemExit(f"{folder}: sigma {summary['sigma']:.4g} against {sigma[0]:.4g} in the values")
+    unit = row.get("unit", "")
+    return ["", f"Input offset (VOUT against VIN at rest) over the {summary['count']} samples of the "
+            f"``{OFFSET_ROW}`` row at typical, summarised by tools/mismatch.py from the same run:", "",
+            ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Mean", "     - Sigma",
+            "     - Lowest", "     - Highest",
+            f"   * - Input offset ({unit})", f"     - {summary['mean']:.4g}", f"     - {summary['sigma']:.4g}",
+            f"     - {summary['low']:.4g}", f"     - {summary['high']:.4g}"]
 
 
 LOAD_PF = 2.0

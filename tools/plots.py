@@ -80,6 +80,41 @@ def wake_plot(folders, path):
     figure.savefig(path, dpi=80)
 
 
+def load_margin_plot(sweeps, largest, limit, path):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, (loads, margins) in sweeps.items():
+        line, = axis.plot(loads, margins, marker="o", markersize=3,
+                          label=f"{corner}, {limit:g} deg up to {largest[corner]:.2f} pF")
+        axis.plot(largest[corner], limit, marker="x", markersize=8, color=line.get_color())
+    axis.axhline(limit, color="grey", linewidth=0.5)
+    axis.set_xlabel("load on VOUT (pF)")
+    axis.set_ylabel("phase margin (deg)")
+    axis.set_title("Phase margin at 0.75 V against load, extracted core")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def psrr_plot(curves, points, path):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, (frequency, psrr) in curves.items():
+        shown = frequency <= 100e6 * 1.001
+        line, = axis.semilogx(frequency[shown], psrr[shown], label=corner)
+        marks = sorted(points[corner])
+        axis.plot([mhz * 1e6 for mhz in marks], [points[corner][mhz] for mhz in marks],
+                  linestyle="none", marker="o", markersize=3, color=line.get_color())
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlim(1e3, 100e6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR from VDD (dB)")
+    axis.set_title("Supply rejection at 0.75 V into 2 pF, extracted core")
+    axis.legend(loc="upper right")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("loop_run")
