@@ -86,11 +86,15 @@ mismatch: setup layout model
 	    | tee -a build/mismatch.txt
 
 # kickback sequences at 40 MS/s, outside CI: 20 kicks on the transistors at
-# two corners and 4000 on the model at the four; one corner a job, each on one
-# core, so make -j2 kickback runs two simulations side by side
+# two corners and 4000 on the model at the four, the model's parameters
+# extracted at each level; one corner a job, each on one core, so make -j2
+# kickback runs two simulations side by side. The record takes full runs
+# only, so KICK_MODEL_KICKS and KICK_LEVELS are for single targets while
+# working (make kickback-model-typical KICK_MODEL_KICKS=40 KICK_LEVELS=0.85).
 KICK_TRANSISTOR_CORNERS := typical slow_hot
 KICK_LEVELS := 0.65,0.75,0.85
 KICK_CHARGES := 10f,30f,100f
+KICK_MODEL_KICKS := 4000
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -98,7 +102,7 @@ kickback: setup $(KICK_TRANSISTOR_CORNERS:%=kickback-transistors-%) $(CORNERS:%=
 	$(PYTHON) tools/kickback_record.py build/kickback --table build/kickback.txt \
 	    --summary doc/kickback_summary.rst --plots doc/plots \
 	    --transistor-corners $(subst $(space),$(comma),$(KICK_TRANSISTOR_CORNERS)) \
-	    --model-corners $(subst $(space),$(comma),$(CORNERS))
+	    --model-corners $(subst $(space),$(comma),$(CORNERS)) --model-kicks 4000
 
 kickback-transistors-%: layout build/model/invref.osdi
 	@mkdir -p build/kickback
@@ -108,6 +112,7 @@ kickback-transistors-%: layout build/model/invref.osdi
 kickback-model-%: layout build/model/invref.osdi
 	@mkdir -p build/kickback
 	signoff sim tools/kickback.toml kickback_model --corner $* -j 1 \
+	    -D model_kicks=$(KICK_MODEL_KICKS) -D model_levels=$(KICK_LEVELS) \
 	    --out build/kickback/model/$* > build/kickback/model-$*.txt
 
 # phase margin against load and PSRR against frequency, outside CI; each

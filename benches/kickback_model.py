@@ -1,7 +1,6 @@
-"""Kickback sequences on the Verilog-A model, with its parameters from the model's own bench at this corner."""
+"""Kickback sequences on the Verilog-A model, with its parameters from the model's own bench at this corner and input level."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -10,62 +9,38 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from invref.kickback import (MeasureError, case_name, kicks_from_file, print_figures,  # noqa: E402
-                             sequence, write_kicks)
+from invref.kickback import (MeasureError, case_name, kicks_from_file, level_name,  # noqa: E402
+                             print_figures, read_parameters, sequence, write_kicks)
 
-PARAMETERS = ["gm1", "go1", "c1", "gm3", "c3", "cc", "rz", "gm6", "go2", "c2", "cin", "i5", "i7"]
 LEVELS = ["0.65", "0.75", "0.85"]
 CHARGES = ["10f", "30f", "100f"]
 DECK = ROOT / "benches/kickback.sp"
 MODEL_TOP = ROOT / "model/invref_top.spice"
+PARAMS_FILE = "model_params.spice"
 TOP_LINE = ".include circuits/invref.spice"
 CASE_LINE = ".param level=0.75 charge=100f samples=20"
 # a lost operating point must fail the run, not fall back to a transient one
 OP_TROUBLE = ("Transient op started", "stepping failed")
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
 
 
-def spice_number(text):
-    """A SPICE number such as 4.5m or 0.77p."""
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+def parameter_folder(folder, level):
+    return folder / f"params_{level_name(level)}"
 
 
-def read_parameters(path):
-    """The model's parameters from one '.param name=value ...' line."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing, the parameter bench wrote nothing")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    if len(lines) != 1 or not lines[0].lower().startswith(".param "):
-        raise MeasureError(f"{path}: expected one .param line, found {len(lines)} lines")
-    values = {}
-    for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", lines[0]):
-        try:
-            values[name.lower()] = spice_number(value)
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {value} is not a number") from None
-        if not math.isfinite(values[name.lower()]):
-            raise MeasureError(f"{path}: {name} = {value} is not finite")
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no value for {' '.join(missing)}")
-    return values
-
-
-def run_parameter_bench(command, folder):
+def run_parameter_bench(command, folder, level):
+    """The parameter bench at one input level, in a folder of its own, and the parameters it wrote."""
+    folder.mkdir(parents=True, exist_ok=True)
     log = folder / "model_params.log"
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     with open(log, "w") as handle:
-        result = subprocess.run(command, shell=True, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(f"{command} --level {level}", shell=True, cwd=ROOT, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise MeasureError(f"the parameter bench '{command}' exited with {result.returncode}, see {log}")
-    return read_parameters(folder / "model_params.spice")
+        raise MeasureError(f"the parameter bench '{command}' at {level} V exited with {result.returncode}, see {log}")
+    return read_parameters(folder / PARAMS_FILE, level)
 
 
-def write_deck(folder, template, level, charge, samples):
+def write_deck(folder, template, level, charge, samples, parameters):
     """The transistor deck with the model's top level in place of the circuit."""
     header = os.environ.get("SIGNOFF_HEADER")
     if not header or not os.path.isfile(header):
@@ -75,8 +50,8 @@ def write_deck(folder, template, level, charge, samples):
     for line in (TOP_LINE, CASE_LINE):
         if template.count(line + "\n") != 1:
             raise MeasureError(f"{DECK.name} has not exactly one line '{line}'")
-    top = "\n".join([f".include {header}", f".include {folder.parent / 'model_params.spice'}",
-                     f".include {MODEL_TOP}"])
+    read_parameters(parameters, level)
+    top = "\n".join([f".include {header}", f".include {parameters}", f".include {MODEL_TOP}"])
     deck = (template.replace(TOP_LINE + "\n", top + "\n")
             .replace(CASE_LINE + "\n", f".param level={level} charge={charge} samples={samples}\n"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,24 +80,30 @@ def run_case(folder, compare):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", required=True, help="the model's parameter bench, run as it is")
+    parser.add_argument("--params", required=True, help="the model's parameter bench, run with --level at each level")
     parser.add_argument("--samples", type=int, default=4000)
     parser.add_argument("--compare", type=int, default=20, help="kicks of the short sequence beside the transistors")
     parser.add_argument("--levels", default=",".join(LEVELS))
     parser.add_argument("--charges", default=",".join(CHARGES))
     args = parser.parse_args(argv)
+    if args.samples < args.compare:
+        parser.error(f"--samples {args.samples} is fewer than the {args.compare} kicks compared")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("kickback_model: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     folder = Path(folder)
     template = DECK.read_text()
+    levels = args.levels.split(",")
     try:
-        run_parameter_bench(args.params, folder)
-        for level in args.levels.split(","):
+        # every level's parameters before the first sequence, so a failed extraction stops the run early
+        for level in levels:
+            run_parameter_bench(args.params, parameter_folder(folder, level), level)
+        for level in levels:
+            parameters = parameter_folder(folder, level) / PARAMS_FILE
             for charge in args.charges.split(","):
                 name = case_name(level, charge)
-                write_deck(folder / name, template, level, charge, args.samples)
+                write_deck(folder / name, template, level, charge, args.samples, parameters)
                 whole, short = run_case(folder / name, args.compare)
                 print_figures(whole, f"_{name}")
                 print_figures(short, f"_{name}_short")

@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import warnings
 
@@ -18,10 +19,62 @@ QUIET_LIMIT = 2e-6
 LIVE_LIMIT = 10e-3
 FIELDS = ["kick", "edge_ns", "peak_mv", "recovery_ns", "residual_uv", "packet_fc"]
 
+# the model's parameters, as the sequences read them
+PARAMETERS = ["gm1", "go1", "c1", "gm3", "c3", "cc", "rz", "gm6", "go2", "c2", "cin", "i5", "i7"]
+LEVEL_NAME = "extraction_level"
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+
 
 def case_name(level, charge):
     """v075_q100 for 0.75 V and 100 fC."""
-    return f"v{level.replace('0.', '0')}_q{charge.rstrip('f')}"
+    return f"{level_name(level)}_q{charge.rstrip('f')}"
+
+
+def level_name(level):
+    """v075 for 0.75 V."""
+    if not re.fullmatch(r"0\.\d\d", level):
+        raise MeasureError(f"input level '{level}' is not written as 0.NN V")
+    return f"v{level.replace('0.', '0')}"
+
+
+def spice_number(text):
+    """A SPICE number such as 4.5m or 0.77p."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(text)
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def read_parameters(path, level):
+    """The model's parameters from one '.param name=value ...' line, which must
+    have been extracted at `level` (a string such as "0.65")."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing, the parameter bench wrote nothing")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("*")]
+    if len(lines) != 1 or not lines[0].lower().startswith(".param "):
+        raise MeasureError(f"{path}: expected one .param line, found {len(lines)} lines")
+    values = {}
+    for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", lines[0]):
+        if name.lower() in values:
+            raise MeasureError(f"{path}: {name} given twice")
+        try:
+            values[name.lower()] = spice_number(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value} is not a number") from None
+        if not math.isfinite(values[name.lower()]):
+            raise MeasureError(f"{path}: {name} = {value} is not finite")
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {' '.join(missing)}")
+    # parameters of another level must never stand in for this one's
+    if LEVEL_NAME not in values:
+        raise MeasureError(f"{path}: no {LEVEL_NAME}, so the level of these parameters is unknown")
+    if abs(values[LEVEL_NAME] - float(level)) > 1e-6:
+        raise MeasureError(f"{path}: extracted at {values[LEVEL_NAME]:g} V, not at {level} V")
+    return values
 
 
 def read_waveform(path, columns):
@@ -178,16 +231,19 @@ def read_kicks(path):
 
 
 def compare(transistors, model):
-    """Model against transistors on one sequence: peak and recovery in %, residual in uV."""
+    """Model against transistors on one sequence: peak and recovery in %, residual in uV
+    and in % as the peak (None where the transistors' residual is zero)."""
     for name in ("peak_mv", "recovery_ns", "residual_worst_uv"):
         if name not in transistors or name not in model:
             raise MeasureError(f"{name} is missing from a sequence, so the two can't be compared")
         if name != "residual_worst_uv" and transistors[name] == 0:
             raise MeasureError(f"{name} of the transistors is zero")
+    reference = transistors["residual_worst_uv"]
     return {
         "peak_error_pct": (model["peak_mv"] / transistors["peak_mv"] - 1) * 100,
         "recovery_error_pct": (model["recovery_ns"] / transistors["recovery_ns"] - 1) * 100,
-        "residual_difference_uv": model["residual_worst_uv"] - transistors["residual_worst_uv"],
+        "residual_difference_uv": model["residual_worst_uv"] - reference,
+        "residual_error_pct": (model["residual_worst_uv"] / reference - 1) * 100 if reference else None,
     }
 
 

@@ -1,5 +1,6 @@
 """Model bench: the Verilog-A model's parameters from the core, and its settling against the transistors."""
 
+import argparse
 import math
 import os
 import re
@@ -17,6 +18,11 @@ STEP_DECK = ROOT / "benches/step.sp"
 TOP = ROOT / "circuits/invref.spice"
 MODEL_TOP = ROOT / "model/invref_top.spice"
 PARAMS_FILE = "model_params.spice"
+
+# the core deck's reference source, which sets the rest level of the follower
+REST_LEVEL = 0.75
+REST_LINE = "vref ref 0 0.75"
+INPUT_RANGE = (0.65, 0.85)
 
 # VOUT and the 10 fF wire load of the top level, which the model leaves out
 LOOP_LOAD = 2e-12 + 10e-15
@@ -40,10 +46,25 @@ def with_lines(deck, lines, replaces=None):
     if replaces is None:
         title, _, body = text.partition("\n")
         return "\n".join([title] + lines + [body])
-    pattern = re.compile(rf"^{re.escape(replaces)}[ \t]*$", re.M)
+    return replace_line(text, replaces, lines, deck)
+
+
+def replace_line(text, line, lines, source):
+    pattern = re.compile(rf"^{re.escape(line)}[ \t]*$", re.M)
     if len(pattern.findall(text)) != 1:
-        raise BenchError(f"{deck}: '{replaces}' is not there exactly once")
+        raise BenchError(f"{source}: '{line}' is not there exactly once")
     return pattern.sub(lambda _: "\n".join(lines), text)
+
+
+def core_deck(header, netlist, level=REST_LEVEL):
+    """The core deck on this corner's circuit, its follower resting at `level`."""
+    text = with_lines(CORE_DECK, [include(header), include(netlist)])
+    return replace_line(text, REST_LINE, [f"vref ref 0 {level:g}"], CORE_DECK)
+
+
+def param_text(params, level):
+    """The .param line of the model, with the level it was extracted at."""
+    return f"{extract.param_line(params)} extraction_level={level:g}\n"
 
 
 def run_deck(folder, name, text, strict_op):
@@ -110,7 +131,13 @@ def settling_errors(model, transistors):
     return errors
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--level", type=float, default=REST_LEVEL,
+                        help="input level of the core deck, at which the parameters are extracted (V)")
+    args = parser.parse_args(argv)
+    if not INPUT_RANGE[0] - 1e-9 <= args.level <= INPUT_RANGE[1] + 1e-9:
+        parser.error(f"--level {args.level:g} V is outside the input range, {INPUT_RANGE[0]} to {INPUT_RANGE[1]} V")
     try:
         run = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -123,10 +150,10 @@ def main():
     try:
         # block measurements
         core = run / "core"
-        run_deck(core, "model_core", with_lines(CORE_DECK, [include(header), include(netlist)]), strict_op=True)
-        frequency, admittance, mirror, rest, laws = core_responses(core)
+        run_deck(core, "model_core", core_deck(header, netlist, args.level), strict_op=True)
+        frequency, admittance, mirror, rest, laws = core_responses(core, args.level)
         params, misfits = extract.extract(frequency, admittance, mirror, rest, laws)
-        (run / PARAMS_FILE).write_text(extract.param_line(params) + "\n")
+        (run / PARAMS_FILE).write_text(param_text(params, args.level))
         for name, unit, scale in extract.PARAMETERS:
             print_figure(f"model_{name}_{unit}", params[name] * scale)
         print_figure("fit_misfit_pct", 100 * max(misfits.values()), 3)

@@ -145,6 +145,23 @@ def test_compare_known_answer():
     assert result["peak_error_pct"] == pytest.approx(15.0)
     assert result["recovery_error_pct"] == pytest.approx(-20.0)
     assert result["residual_difference_uv"] == pytest.approx(2.0)
+    assert result["residual_error_pct"] == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("measured, modelled, error", [(-2.71, -1.42, -47.6), (-1.42, -2.71, 90.8),
+                                                       (3.2, 4.0, 25.0), (4.0, 3.2, -20.0), (0.5, -0.5, -200.0)])
+def test_residual_error_against_the_transistors(measured, modelled, error):
+    transistors = {"peak_mv": -24.0, "recovery_ns": 15.0, "residual_worst_uv": measured}
+    model = {"peak_mv": -24.0, "recovery_ns": 15.0, "residual_worst_uv": modelled}
+    assert kickback.compare(transistors, model)["residual_error_pct"] == pytest.approx(error, abs=0.05)
+
+
+def test_residual_error_of_a_zero_residual_is_none():
+    transistors = {"peak_mv": -24.0, "recovery_ns": 15.0, "residual_worst_uv": 0.0}
+    model = {"peak_mv": -24.0, "recovery_ns": 15.0, "residual_worst_uv": 0.3}
+    result = kickback.compare(transistors, model)
+    assert result["residual_difference_uv"] == pytest.approx(0.3)
+    assert result["residual_error_pct"] is None
 
 
 def test_compare_without_recovery_fails():
@@ -213,44 +230,101 @@ def test_kicks_table_missing(tmp_path):
 
 # model parameters
 
+PARAMS = ("gm1=400u go1=8u c1=60f gm3=500u c3=150f cc=0.77p rz=693 gm6=4.5m "
+          "go2=15u c2=150f cin=15f i5=60u i7=200u")
+
+
+def write_parameters(path, level="0.65", values=PARAMS):
+    tail = "" if level is None else f" extraction_level={level}"
+    path.write_text(f".param {values}{tail}\n")
+    return path
+
+
 def test_parameters_with_suffixes(tmp_path):
-    path = tmp_path / "model_params.spice"
-    path.write_text(".param gm1=400u go1=8u c1=60f gm3=500u c3=150f cc=0.77p rz=693 gm6=4.5m "
-                    "go2=15u c2=150f cin=15f i5=60u i7=200u\n")
-    values = kickback_model.read_parameters(path)
+    values = kickback.read_parameters(write_parameters(tmp_path / "model_params.spice"), "0.65")
     assert values["gm6"] == pytest.approx(4.5e-3)
     assert values["cc"] == pytest.approx(0.77e-12)
     assert values["rz"] == pytest.approx(693.0)
+    assert values["extraction_level"] == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("written, wanted", [("0.75", "0.65"), ("0.65", "0.75"), ("0.85", "0.75")])
+def test_parameters_of_another_level_fail(tmp_path, written, wanted):
+    path = write_parameters(tmp_path / "model_params.spice", written)
+    with pytest.raises(MeasureError, match=f"extracted at {written} V, not at {wanted} V"):
+        kickback.read_parameters(path, wanted)
+
+
+def test_parameters_without_a_level_fail(tmp_path):
+    path = write_parameters(tmp_path / "model_params.spice", None)
+    with pytest.raises(MeasureError, match="level of these parameters is unknown"):
+        kickback.read_parameters(path, "0.75")
+
+
+def test_parameters_with_two_levels_fail(tmp_path):
+    path = write_parameters(tmp_path / "model_params.spice", "0.65 extraction_level=0.75")
+    with pytest.raises(MeasureError, match="given twice"):
+        kickback.read_parameters(path, "0.65")
 
 
 def test_parameters_missing_one():
     with pytest.raises(MeasureError, match="i7"):
-        kickback_model.read_parameters(CASES / "model_params_short.spice")
+        kickback.read_parameters(CASES / "model_params_short.spice", "0.75")
 
 
 def test_parameters_not_finite(tmp_path):
-    path = tmp_path / "model_params.spice"
-    path.write_text(".param gm1=nan go1=8u c1=60f gm3=500u c3=150f cc=0.77p rz=693 gm6=4.5m "
-                    "go2=15u c2=150f cin=15f i5=60u i7=200u\n")
+    path = write_parameters(tmp_path / "model_params.spice", values=PARAMS.replace("gm1=400u", "gm1=nan"))
     with pytest.raises(MeasureError, match="gm1"):
-        kickback_model.read_parameters(path)
+        kickback.read_parameters(path, "0.65")
 
 
 def test_parameters_garbled(tmp_path):
     path = tmp_path / "model_params.spice"
     path.write_text(".param gm1=four go1=8u\n")
     with pytest.raises(MeasureError, match="not a number"):
-        kickback_model.read_parameters(path)
+        kickback.read_parameters(path, "0.65")
 
 
 def test_parameters_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        kickback_model.read_parameters(tmp_path / "model_params.spice")
+        kickback.read_parameters(tmp_path / "model_params.spice", "0.65")
 
 
 def test_failing_parameter_bench(tmp_path):
     with pytest.raises(MeasureError, match="exited with 1"):
-        kickback_model.run_parameter_bench("false", tmp_path)
+        kickback_model.run_parameter_bench("false", tmp_path, "0.65")
+
+
+# stand-in parameter bench: writes the level it was given into its own SIGNOFF_DIR
+STAND_IN = ("python3 -c 'import os, sys; open(os.path.join(os.environ[\"SIGNOFF_DIR\"], \"model_params.spice\"), \"w\")"
+            ".write(\".param {values} extraction_level=\" + sys.argv[-1] + chr(10))'")
+
+
+def test_parameter_bench_runs_at_its_level(tmp_path):
+    command = STAND_IN.format(values=PARAMS)
+    for level in ("0.85", "0.65"):
+        folder = kickback_model.parameter_folder(tmp_path, level)
+        values = kickback_model.run_parameter_bench(command, folder, level)
+        assert values["extraction_level"] == pytest.approx(float(level))
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["params_v065", "params_v085"]
+
+
+def test_parameter_bench_that_ignores_the_level_fails(tmp_path):
+    command = f"echo '.param {PARAMS} extraction_level=0.75' > $SIGNOFF_DIR/model_params.spice; true"
+    with pytest.raises(MeasureError, match="not at 0.85 V"):
+        kickback_model.run_parameter_bench(command, tmp_path, "0.85")
+
+
+def test_parameter_bench_that_writes_nothing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        kickback_model.run_parameter_bench("true", tmp_path, "0.65")
+
+
+def test_levels_are_written_as_two_decimals():
+    assert kickback.level_name("0.85") == "v085"
+    for level in ("0.7", "1.2", "0.65V", ""):
+        with pytest.raises(MeasureError, match="0.NN"):
+            kickback.level_name(level)
 
 
 def test_case_names():
@@ -276,27 +350,75 @@ def test_waveform_reads_its_columns(tmp_path):
     assert current[1] == pytest.approx(-1e-6)
 
 
-def test_model_deck_swaps_the_top_level(tmp_path, monkeypatch):
+def model_deck_setup(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     top = tmp_path / "invref_top.spice"
     top.write_text("* model top level\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setattr(kickback_model, "MODEL_TOP", top)
+    return header, top
+
+
+def test_model_deck_swaps_the_top_level(tmp_path, monkeypatch):
+    header, top = model_deck_setup(tmp_path, monkeypatch)
+    parameters = write_parameters(tmp_path / "params_v065.spice", "0.65")
     template = kickback_model.DECK.read_text()
-    kickback_model.write_deck(tmp_path / "v065_q30", template, "0.65", "30f", 4000)
+    kickback_model.write_deck(tmp_path / "v065_q30", template, "0.65", "30f", 4000, parameters)
     deck = (tmp_path / "v065_q30" / "kickback.sp").read_text()
     assert ".include circuits/invref.spice" not in deck
     assert f".include {top}" in deck and f".include {header}" in deck
-    assert f".include {tmp_path / 'model_params.spice'}" in deck
+    assert f".include {parameters}" in deck
     assert ".param level=0.65 charge=30f samples=4000" in deck
 
 
+def test_model_deck_refuses_parameters_of_another_level(tmp_path, monkeypatch):
+    model_deck_setup(tmp_path, monkeypatch)
+    parameters = write_parameters(tmp_path / "model_params.spice", "0.75")
+    with pytest.raises(MeasureError, match="not at 0.85 V"):
+        kickback_model.write_deck(tmp_path / "v085_q30", kickback_model.DECK.read_text(), "0.85", "30f", 4000,
+                                  parameters)
+    assert not (tmp_path / "v085_q30" / "kickback.sp").exists()
+
+
 def test_model_deck_without_its_case_line(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setattr(kickback_model, "MODEL_TOP", header)
+    model_deck_setup(tmp_path, monkeypatch)
+    parameters = write_parameters(tmp_path / "model_params.spice", "0.65")
     template = kickback_model.DECK.read_text().replace(kickback_model.CASE_LINE, ".param level=0.75")
     with pytest.raises(MeasureError, match="exactly one line"):
-        kickback_model.write_deck(tmp_path / "case", template, "0.65", "30f", 4000)
+        kickback_model.write_deck(tmp_path / "case", template, "0.65", "30f", 4000, parameters)
+
+
+def test_sequences_take_their_own_levels_parameters(tmp_path, monkeypatch):
+    """Three levels through main, with ngspice replaced by a stub that records each deck."""
+    model_deck_setup(tmp_path, monkeypatch)
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    decks = {}
+
+    def stub(folder, compare):
+        decks[folder.name] = (folder / "kickback.sp").read_text()
+        _, figures = measured([10e-3] * 4)
+        return kickback.sequence(figures), kickback.sequence(figures[:compare])
+
+    monkeypatch.setattr(kickback_model, "run_case", stub)
+    code = kickback_model.main(["--params", STAND_IN.format(values=PARAMS), "--samples", "4", "--compare", "2",
+                                "--levels", "0.65,0.75,0.85", "--charges", "10f"])
+    assert code == 0
+    for level, name in (("0.65", "v065"), ("0.75", "v075"), ("0.85", "v085")):
+        included = run / f"params_{name}" / "model_params.spice"
+        assert f".include {included}\n" in decks[f"{name}_q10"]
+        assert f".param level={level} charge=10f samples=4\n" in decks[f"{name}_q10"]
+        assert kickback.read_parameters(included, level)["extraction_level"] == pytest.approx(float(level))
+
+
+def test_a_failed_level_stops_before_any_sequence(tmp_path, monkeypatch, capsys):
+    model_deck_setup(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ran = []
+    monkeypatch.setattr(kickback_model, "run_case", lambda folder, compare: ran.append(folder))
+    command = f"test $SIGNOFF_DIR != {tmp_path}/params_v085 && " + STAND_IN.format(values=PARAMS)
+    assert kickback_model.main(["--params", command, "--levels", "0.65,0.85"]) == 1
+    assert "at 0.85 V exited" in capsys.readouterr().err
+    assert ran == []

@@ -12,7 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from invref.kickback import MeasureError, case_name, compare, read_kicks, sequence  # noqa: E402
+from invref import extract  # noqa: E402
+from invref.kickback import (PARAMETERS, MeasureError, case_name, compare, read_kicks, read_parameters,  # noqa: E402
+                             sequence)
 
 LEVELS = ["0.65", "0.75", "0.85"]
 CHARGES = ["10f", "30f", "100f"]
@@ -29,13 +31,40 @@ def model_path(root, corner, level, charge):
     return root / "model" / corner / "spec/kickback_model" / corner / case_name(level, charge) / "kicks.csv"
 
 
-def collect(root, corners, path, short=None):
+def model_parameters(root, corner, level):
+    """The parameters that every model sequence at this corner and level ran on.
+
+    Each case's deck must include a parameter file extracted at the deck's own
+    level, so a sequence run on another level's parameters fails here.
+    """
+    found = None
+    for charge in CHARGES:
+        deck = model_path(root, corner, level, charge).parent / "kickback.sp"
+        if not deck.is_file():
+            raise MeasureError(f"{deck}: missing")
+        text = deck.read_text()
+        if text.count(f"\n.param level={level} charge={charge} ") != 1:
+            raise MeasureError(f"{deck}: not a deck at {level} V and {charge}C")
+        includes = [line.split(None, 1)[1].strip() for line in text.splitlines()
+                    if line.startswith(".include ") and line.rstrip().endswith("model_params.spice")]
+        if len(includes) != 1:
+            raise MeasureError(f"{deck}: {len(includes)} parameter files included, expected one")
+        parameters = read_parameters(includes[0], level)
+        if found is not None and parameters != found:
+            raise MeasureError(f"{deck}: other parameters than the other packets at {level} V")
+        found = parameters
+    return found
+
+
+def collect(root, corners, path, short=None, kicks=None):
     """Per-kick tables and sequence figures of every case, keyed by (corner, level, charge)."""
     records = {}
     for corner in corners:
         for level in LEVELS:
             for charge in CHARGES:
                 figures = read_kicks(str(path(root, corner, level, charge)))
+                if kicks is not None and len(figures) != kicks:
+                    raise MeasureError(f"{corner} {level} V {charge}C: {len(figures)} kicks, expected {kicks}")
                 if short is not None:
                     if len(figures) < short:
                         raise MeasureError(f"{corner} {level} V {charge}C: {len(figures)} kicks, fewer than {short}")
@@ -65,7 +94,8 @@ SEQUENCE_HEADER = ["Corner", "VIN (V)", "Packet (fC)", "Measured (fC)", "Kicks",
                    "Unrecovered", "Mean residual (uV)", "Worst residual (uV)", "Drift (uV)"]
 COMPARE_HEADER = ["Corner", "VIN (V)", "Packet (fC)", "Peak, transistors (mV)", "Peak, model (mV)", "Peak error (%)",
                   "Recovery, transistors (ns)", "Recovery, model (ns)", "Recovery error (%)",
-                  "Residual, transistors (uV)", "Residual, model (uV)", "Residual difference (uV)", "Agreement"]
+                  "Residual, transistors (uV)", "Residual, model (uV)", "Residual difference (uV)",
+                  "Residual error (%)", "Agreement"]
 
 
 def comparisons(transistors, model):
@@ -80,15 +110,16 @@ def comparisons(transistors, model):
                       and abs(errors["residual_difference_uv"]) <= RESIDUAL_LIMIT_UV)
             peak_error, recovery_error = fmt(errors["peak_error_pct"], 1), fmt(errors["recovery_error_pct"], 1)
             residual_difference = fmt(errors["residual_difference_uv"], 3)
+            residual_error = fmt(errors["residual_error_pct"], 1)
             verdict = "within" if within else "outside"
         else:
-            peak_error = recovery_error = residual_difference = "none"
+            peak_error = recovery_error = residual_difference = residual_error = "none"
             verdict = "not recovered"
         rows.append([corner, level, charge.rstrip("f"),
                      fmt(measured["peak_mv"], 2), fmt(modelled["peak_mv"], 2), peak_error,
                      fmt(measured.get("recovery_ns"), 2), fmt(modelled.get("recovery_ns"), 2), recovery_error,
                      fmt(measured["residual_worst_uv"], 3), fmt(modelled["residual_worst_uv"], 3),
-                     residual_difference, verdict])
+                     residual_difference, residual_error, verdict])
     return rows
 
 
@@ -132,8 +163,33 @@ def steadiness(model, samples):
     return f"No sequence drifts by more than {drift:.3f} uV over its {samples} kicks, and {recovery}."
 
 
+def agreement(rows):
+    """One sentence on the comparison rows: how many agree, the largest residual difference and every case that fails."""
+    column = {name: COMPARE_HEADER.index(name) for name in
+              ("Residual difference (uV)", "Residual error (%)", "Agreement")}
+    within = [row for row in rows if row[column["Agreement"]] == "within"]
+    text = f"{len(within)} of the {len(rows)} cases agree."
+    compared = [row for row in rows if row[column["Residual difference (uV)"]] != "none"]
+    if compared:
+        largest = max(compared, key=lambda row: abs(float(row[column["Residual difference (uV)"]])))
+        error = largest[column["Residual error (%)"]]
+        error = "" if error == "none" else f" (a residual error of {error} %)"
+        text += (f" The largest residual difference is {largest[column['Residual difference (uV)']]} uV{error}, "
+                 f"at {largest[0]}, {largest[1]} V and {largest[2]} fC.")
+    failing = [row for row in rows if row[column["Agreement"]] != "within"]
+    if failing:
+        text += " The model does not agree at " + ", ".join(
+            f"{row[0]} {row[1]} V {row[2]} fC ({row[column['Agreement']]})" for row in failing) + "."
+    return text
+
+
 def summary(path, model, transistors, model_corners, samples, command):
-    short = [row for row in comparisons(*transistors) if row[2] == "100"]
+    rows = comparisons(*transistors)
+    shown = ["Corner", "VIN (V)", "Packet (fC)", "Peak error (%)", "Recovery error (%)", "Residual, transistors (uV)",
+             "Residual, model (uV)", "Residual difference (uV)", "Residual error (%)", "Agreement"]
+    picks = [COMPARE_HEADER.index(name) for name in shown]
+    measured = min(result["kicks"] for _, result in transistors[0].values())
+    short = min(result["kicks"] for _, result in transistors[1].values())
     lines = [
         f".. Generated by tools/kickback_record.py from the runs of `{command}`; edit the script, not this file.",
         "",
@@ -147,24 +203,38 @@ def summary(path, model, transistors, model_corners, samples, command):
         "Recovery is the time from the sampling edge until VOUT is back within 0.1 mV of its rest, "
         "and the residual is its error at the next sampling edge. These figures are recorded and not gated.",
         "",
-        f"The long sequences ({samples} kicks) run on the Verilog-A model, with its parameters from its own "
-        "block benches at each corner. Each row gives the worst over inputs of 0.65, 0.75 and 0.85 V. "
+        f"The long sequences ({samples} kicks) run on the Verilog-A model. Its parameters are extracted from "
+        "block runs of the core at each corner and at each input (0.65, 0.75 and 0.85 V), and every sequence "
+        "runs on the parameters of its own input. Each row gives the worst over the three inputs. "
         + steadiness(model, samples),
         "",
         rst_table(["Corner", "Packet (fC)", "Peak (mV)", "Recovery (ns)", "Unrecovered", "Worst residual (uV)",
                    "Drift (uV)"], worst_over_levels(model, model_corners)),
         "",
-        "The first 20 kicks of the model stand beside 20 kicks on the transistors (extracted core in the whole "
-        f"circuit) at 100 fC. The model must come within {PEAK_LIMIT_PCT} % of the transistors in peak and "
-        f"recovery, and within {RESIDUAL_LIMIT_UV} uV in residual.",
+        f"The first {short} kicks of the model stand beside {measured} kicks on the transistors (extracted core in "
+        "the whole circuit) at every input and packet. A case agrees when the model's peak and recovery are "
+        f"within {PEAK_LIMIT_PCT} % of the transistors' and its worst residual is within {RESIDUAL_LIMIT_UV} uV "
+        "of theirs. " + agreement(rows),
         "",
-        rst_table([COMPARE_HEADER[0], COMPARE_HEADER[1], "Peak, transistors (mV)", "Peak, model (mV)",
-                   "Recovery, transistors (ns)", "Recovery, model (ns)", "Residual, transistors (uV)",
-                   "Residual, model (uV)", "Agreement"],
-                  [[row[0], row[1], row[3], row[4], row[6], row[7], row[9], row[10], row[12]] for row in short]),
+        "The residual difference is the model's worst residual minus the transistors'. The residual error gives "
+        "the same difference in percent of the transistors' residual, with the sign of the peak error, so -40 % "
+        "means that the model's residual is 40 % smaller. It is not part of the verdict, because a residual of a "
+        "few tenths of a microvolt makes any difference a large share, but it shows how much of the residual "
+        "the model misses.",
+        "",
+        rst_table(shown, [[row[k] for k in picks] for row in rows]),
         "",
     ]
     Path(path).write_text("\n".join(lines))
+
+
+UNITS = {name: ({"us": "uS", "ff": "fF", "ua": "uA"}.get(unit, unit), scale) for name, unit, scale in extract.PARAMETERS}
+PARAMETER_HEADER = ["Corner", "VIN (V)"] + [f"{name} ({UNITS[name][0]})" for name in PARAMETERS]
+
+
+def parameter_rows(parameters):
+    return [[corner, level] + [f"{values[name] * UNITS[name][1]:.4g}" for name in PARAMETERS]
+            for (corner, level), values in parameters.items()]
 
 
 def plots(model, transistors, folder):
@@ -217,6 +287,7 @@ def main():
     parser.add_argument("--transistor-corners", default="typical,slow_hot")
     parser.add_argument("--model-corners", default="typical,slow_hot,slow_cold,fast_cold")
     parser.add_argument("--short", type=int, default=20, help="kicks of the model beside the transistors")
+    parser.add_argument("--model-kicks", type=int, default=4000, help="kicks every model sequence must have")
     parser.add_argument("--table", required=True)
     parser.add_argument("--summary", required=True)
     parser.add_argument("--plots", required=True)
@@ -227,8 +298,10 @@ def main():
     model_corners = args.model_corners.split(",")
     try:
         transistors = collect(root, transistor_corners, transistor_path)
-        model = collect(root, model_corners, model_path)
+        model = collect(root, model_corners, model_path, kicks=args.model_kicks)
         model_short = collect(root, transistor_corners, model_path, short=args.short)
+        parameters = {(corner, level): model_parameters(root, corner, level)
+                      for corner in model_corners for level in LEVELS}
     except MeasureError as error:
         print(f"kickback_record: {error}", file=sys.stderr)
         return 1
@@ -240,11 +313,16 @@ def main():
         "Transistors, extracted core in the whole circuit",
         text_table(SEQUENCE_HEADER, table_rows(transistors)),
         "",
-        "Verilog-A model",
+        "Verilog-A model, parameters extracted at each corner and input",
+        text_table(PARAMETER_HEADER, parameter_rows(parameters)),
+        "",
+        "Verilog-A model, each sequence on the parameters of its own input",
         text_table(SEQUENCE_HEADER, table_rows(model)),
         "",
         f"Model, first {args.short} kicks, against the transistors",
         text_table(COMPARE_HEADER, comparisons(transistors, model_short)),
+        "",
+        agreement(comparisons(transistors, model_short)),
         "",
     ]
     Path(args.table).write_text("\n".join(text))
