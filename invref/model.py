@@ -67,22 +67,34 @@ def param_text(params, level):
     return f"{extract.param_line(params)} extraction_level={level:g}\n"
 
 
-def run_deck(folder, name, text, strict_op):
-    """Run one deck in its own folder under plain ngspice; fail on any error."""
+def start_deck(folder, name, text):
+    """Start one deck in its own folder under plain ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+    # the log takes the output as it comes, so a long run never stalls on a full pipe
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not installed") from None
+
+
+def run_deck(folder, name, text, strict_op):
+    """Run one deck in its own folder under plain ngspice; fail on any error."""
+    finish_deck(start_deck(folder, name, text), folder, name, strict_op)
+
+
+def finish_deck(process, folder, name, strict_op):
+    """Wait for a deck that start_deck began; fail on any error."""
+    returncode = process.wait()
+    output = (folder / f"{name}.log").read_text()
     trouble = [line for line in output.splitlines()
                if re.match(r"\s*error", line, re.I) or "aborted" in line]
     if strict_op:
         trouble += [line for line in output.splitlines() if any(text in line for text in OP_TROUBLE)]
-    if result.returncode != 0 or trouble:
-        detail = trouble[0] if trouble else f"exit status {result.returncode}"
+    if returncode != 0 or trouble:
+        detail = trouble[0] if trouble else f"exit status {returncode}"
         raise BenchError(f"{name}: {detail.strip()} (see {folder / name}.log)")
 
 
@@ -147,7 +159,14 @@ def main(argv=None):
         print(f"model: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({error})",
               file=sys.stderr)
         return 1
+    transistor_run = None
     try:
+        # The transistors' step needs nothing from the block runs, so it runs
+        # beside them and the bench takes the time of the longer of the two.
+        transistor_step = with_lines(STEP_DECK, [include(header), include(netlist), include(TOP)],
+                                     replaces=".include circuits/invref.spice")
+        transistor_run = start_deck(run / "step_transistors", "step", transistor_step)
+
         # block measurements
         core = run / "core"
         run_deck(core, "model_core", core_deck(header, netlist, args.level), strict_op=True)
@@ -168,9 +187,7 @@ def main(argv=None):
         model_step = with_lines(STEP_DECK, [f".param vdd={vdd:g}", include(run / PARAMS_FILE), include(MODEL_TOP)],
                                 replaces=".include circuits/invref.spice")
         run_deck(run / "step_model", "step", model_step, strict_op=True)
-        transistor_step = with_lines(STEP_DECK, [include(header), include(netlist), include(TOP)],
-                                     replaces=".include circuits/invref.spice")
-        run_deck(run / "step_transistors", "step", transistor_step, strict_op=False)
+        finish_deck(transistor_run, run / "step_transistors", "step", strict_op=False)
         model = measure.step_figures(str(run / "step_model"))
         transistors = measure.step_figures(str(run / "step_transistors"))
         for edge in ("rise", "fall"):
@@ -181,6 +198,10 @@ def main(argv=None):
     except (BenchError, extract.ExtractError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        if transistor_run is not None and transistor_run.poll() is None:
+            transistor_run.kill()
+            transistor_run.wait()
     return 0
 
 
