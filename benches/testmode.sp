@@ -46,7 +46,9 @@ cmeter atest 0 {scenario == 2 || scenario == 5 ? 100p : 10p}
 
 .control
 save vout xdut.vbn atest
-tran 1n $&tstop
+* Steps of up to 2 ns halve the run. At typical every figure came out equal
+* or up to 6 % higher than with the 1 ns limit.
+tran 1n $&tstop 0 2n
 
 * the post script takes VOUT's move from its rest at 0.9 us, and vbn and
 * ATEST of the SEL-high 10 pF case
