@@ -7,7 +7,9 @@ transceiver, on IHP SG13G2 with the 1.2 V devices. It takes a reference tap of
 The amplifier is a two-stage Miller OTA biased from a constant-gm beta
 multiplier. The bias resistor and the Miller zero resistor are the same rppd,
 so gm, bandwidth and Rz·gm6 follow one resistor over process and temperature
-instead of kT/q.
+instead of kT/q. The second stage's current source M7 has an NMOS cascode,
+whose gate vcn comes from a branch of the bias, so the loop gain holds 55 dB
+up to the top of the input range.
 
 The core (the OTA with Cc and Rz) is drawn in Magic from the kit's device
 generators, and every figure of the buffer on this page comes from its
@@ -27,7 +29,7 @@ Block diagram
 
               VDD ──┬─────────────────┬──────────────────────────┐
                     │                 │                          │
-             ┌──────┴─────┐   vbn    ┌┴───────────────┐          │
+             ┌──────┴─────┐ vbn, vcn ┌┴───────────────┐          │
              │ invref_bias├─────────►│ invref_ota     ├──► VOUT ─┼── 2 pF (ADC)
              │ beta mult. │  VIN ───►│ inp  M1-M8     │          │
              │ + start-up │  VFB ───►│ inn  Cc, Rz    │          │
@@ -130,6 +132,11 @@ normal mode, each NMOS switch leaks at most 8 nA and each PMOS 0.3 nA (ff,
 5 uA on vn and vc. The pull-down of the start-up node is the smallest
 device, because that node holds only a few fF.
 
+The cascode's gate vcn has no switch of its own. Once the mirror is off it
+decays through its two diodes, so the cascode stays on while M7 turns off
+with vbn. A switch on vcn cut the cascode off some 20 ns before x1 turned M6
+off, and a held VOUT rose by up to 0.2 V (Design review, finding 42).
+
 With M6 and M7 both off, VOUT is open and drifts with their leakage, toward
 VSS because the 100 units of M7 leak more than M6. A 0.75 V held on the ADC's
 2 pF halves in about 60 us at typical, but at ff, 1.32 V and 105 C it falls to
@@ -154,41 +161,52 @@ over within the wake time below, and the ADC does not convert before then.
      - slow_cold
      - fast_cold
    * - Supply current with EN low (uA)
-     - 0.015 to 0.032
-     - 0.13 to 0.17
+     - 0.015 to 0.028
+     - 0.12 to 0.14
      - 0.0003 to 0.0012
-     - 0.007 to 0.036
+     - 0.007 to 0.037
    * - Wake-up, EN rising to VOUT within 2 mV (us)
-     - 0.13
-     - 0.21 to 0.23
+     - 0.13 to 0.14
+     - 0.22 to 0.23
      - 0.13 to 0.15
-     - 0.075 to 0.087
+     - 0.075 to 0.090
    * - Dip of a held 0.75 V below its final value on wake (mV)
-     - 319
-     - 303
-     - 410
-     - 332
+     - 320
+     - 284
+     - 412
+     - 335
    * - Lowest VOUT after EN falls, from 0.75 V (mV)
-     - 690
      - 693
+     - 699
      - 704
-     - 684
+     - 685
+   * - Largest move of VOUT in the microsecond after EN falls (mV)
+     - 59
+     - 53
+     - 51
+     - 66
+   * - Lowest of sink and vcn in that microsecond (mV)
+     - 273
+     - 169
+     - 383
+     - 322
    * - Peak supply current as EN falls (uA)
-     - 582
-     - 497
-     - 392
-     - 618
+     - 566
+     - 485
+     - 379
+     - 599
 
 Each range covers the three starting states of the wake bench, VOUT at 0 V,
 held at 0.75 V by the charged 2 pF, and at VDD. The figures come from
 ``signoff run signoff/invref.toml`` (rows ``standby_current``,
-``standby_corners``, ``wake``, ``power_down_low`` and ``power_down_high``,
-extracted core with the other blocks from their schematics). The dip and the
+``standby_corners``, ``wake``, ``power_down_low``, ``power_down_high``,
+``power_down_move`` and ``power_down_inner``, extracted core with the other
+blocks from their schematics). The dip and the
 peak current are printed by the same runs (``wake_dip_mv`` and
 ``fall_peak_ua`` in build/signoff/invref/spec/wake). The supply current with
 EN low is taken from a transient, 0.5 to 1 us after the powered-down
 operating point. The leakage is highest when hot and fast: at ff and 105 C it
-is 1.2 to 1.42 uA (crossings fast_low_hot, hot_low_ff_bcs and
+is 1.16 to 1.24 uA (crossings fast_low_hot, hot_low_ff_bcs and
 fast_high_hot, below).
 
 .. image:: plots/wake_typical.png
@@ -202,7 +220,7 @@ vbn itself never reaches the pin, so a meter or a tester on ATEST cannot move
 the bias of the running buffer. Entering and leaving the copy mode moves VOUT
 by 28 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
 tester forcing 0.6 V. Entering and leaving the readout, and SEL rising under
-the tester, move it by 0.25 to 0.44 mV, because the replica leg now switches
+the tester, move it by 0.31 to 0.48 mV, because the replica leg now switches
 on with the readout and its mirror gate shares vp with the bias (rows
 ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
 ``testmode_vout_sel_rise``, four corners, extracted core and the routed
@@ -218,13 +236,13 @@ corners, extracted core, ``signoff run signoff/invref.toml``). With 100 pF it
 takes 18 to 25 us to come within 3 mV of vbn (schematic runs of the test-path
 review, and 24.9 us at slow_cold in the power-down review), so a tester
 should wait 3 us with a 10 pF meter and 30 us with a 100 pF one. Settled, the
-readout lies 0.57 to 1.39 mV below vbn at the four corners (row
+readout lies 0.57 to 1.38 mV below vbn at the four corners (row
 ``vbn_readout``), most of it the meter's own current, and mismatch spreads it
-with a sigma of 1.18 mV (Mismatch, below).
+with a sigma of 1.15 mV (Mismatch, below).
 
 In copy mode the copy settles within 1 % 0.3 to 0.6 us after TEST rises
 (schematic runs of the test-path review). Its error against a tenth of the
-tail current is -0.16 to -0.43 % at the four corners (row ``test_current``).
+tail current is -0.14 to -0.43 % at the four corners (row ``test_current``).
 
 Results
 -------
@@ -241,7 +259,7 @@ invref_ota as extracted.
 .. include:: results.rst
 
 The figure of merit UGF·CL/P at the end of the table sets invref against
-other buffers. At 243 to 433 MHz·pF/mW it stays within a factor of 1.8 over
+other buffers. At 252 to 460 MHz·pF/mW it stays within a factor of 1.8 over
 the corners, because the constant-gm bias raises the current where the
 devices are slow.
 
@@ -256,6 +274,104 @@ The start-up curve at typical, with a 100 ns and a 50 us supply ramp from the
 startup bench (``make plots``, extracted core):
 
 .. image:: plots/startup_typical.png
+
+Load capacitance
+----------------
+
+The loop is compensated for the ADC's 2 pF, and a larger load lowers the
+phase margin. The load bench (benches/load_margin.sp) measures the loop at
+0.75 V by double injection, as the loop bench does, with the load swept from
+1.5 to 6 pF. At 2 pF it gives the loop bench's own figures. Linear
+interpolation between the two loads around 50 deg gives the largest load that
+keeps the margin of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - 1.5
+     - 2
+     - 2.5
+     - 3
+     - 3.5
+     - 4
+     - Largest load at 50 deg
+   * - typical (deg)
+     - 63.7
+     - 60.5
+     - 57.7
+     - 55.1
+     - 52.8
+     - 50.7
+     - 4.19 pF
+   * - fast_cold (deg)
+     - 58.7
+     - 55.2
+     - 52.2
+     - 49.5
+     - 47.2
+     - 45.1
+     - 2.91 pF
+
+The figures come from ``make curves`` (extracted core inside the whole
+circuit, the other blocks from their schematics), which also writes the
+whole sweep to build/curves.txt. fast_cold has the least margin, as it has
+the highest unity-gain frequency of the four corners. The wiring to the ADC's reference input may therefore add about 0.9 pF
+to the 2 pF before fast_cold falls below 50 deg. At typical the margin falls
+by about 5 deg for each picofarad.
+
+.. image:: plots/load_margin.png
+
+Supply rejection
+----------------
+
+The supply rejection is measured from VDD to VOUT with the input at 0.75 V
+and 2 pF on the output (benches/psrr_curve.sp). At low frequency it is 62.8 dB
+at typical and 55.3 dB at slow_hot. From a few tens of kilohertz it falls by
+20 dB a decade with the loop gain, because the loop corrects less and less of
+what the PMOS driver M6, whose source is VDD, passes to the load. Near the
+unity-gain frequency most of the ripple reaches VOUT, and at 100 MHz it is
+slightly amplified.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - 1 MHz
+     - 10 MHz
+     - 40 MHz
+     - 100 MHz
+   * - PSRR, typical (dB)
+     - 35.4
+     - 15.3
+     - 3.1
+     - -1.9
+   * - PSRR, slow_hot (dB)
+     - 33.3
+     - 13.3
+     - 1.7
+     - -1.3
+   * - VOUT ripple for 10 mV on VDD, typical (mV)
+     - 0.17
+     - 1.72
+     - 7.0
+     - 12.4
+   * - VOUT ripple for 10 mV on VDD, slow_hot (mV)
+     - 0.22
+     - 2.16
+     - 8.2
+     - 11.6
+
+The figures come from ``make curves`` (extracted core inside the whole
+circuit, the other blocks from their schematics). The 1 MHz figure equals
+that of the ``psrr_1mhz`` row, whose own bench is benches/psrr.sp. A 40 MS/s
+ADC sees ripple at its sampling frequency folded to DC: 10 mV on VDD at
+40 MHz gives up to 7.0 mV on VOUT at typical and 8.2 mV at slow_hot, as an
+error of the reference that depends on the ripple's phase to the sampling
+clock. Supply noise at the ADC's clock and its harmonics should therefore
+be kept off the macro's VDD by decoupling or a supply of its own.
+
+.. image:: plots/psrr.png
 
 Verilog-A model
 ---------------
@@ -290,40 +406,41 @@ settling of both edges. Parameters pass only through files of the same run.
      - UGF, model / core responses (MHz)
      - PM, model / core responses (deg)
    * - typical
-     - 13.00 / 12.37
-     - 13.63 / 13.51
-     - +5.1
-     - +0.8
-     - 56.2 / 56.0
-     - 62.5 / 61.4
+     - 13.36 / 12.80
+     - 13.98 / 13.80
+     - +4.3
+     - +1.4
+     - 54.9 / 55.1
+     - 62.1 / 60.8
    * - slow_hot
-     - 13.44 / 12.99
-     - 15.10 / 15.01
-     - +3.4
-     - +0.6
-     - 45.4 / 45.2
-     - 67.2 / 66.1
+     - 13.84 / 13.78
+     - 15.46 / 15.41
+     - +0.4
+     - +0.3
+     - 44.5 / 44.4
+     - 67.0 / 65.7
    * - slow_cold
-     - 14.92 / 14.11
-     - 16.46 / 16.42
-     - +5.7
-     - +0.2
-     - 48.2 / 47.9
-     - 65.6 / 64.7
+     - 15.51 / 14.96
+     - 17.03 / 16.91
+     - +3.7
+     - +0.8
+     - 47.0 / 47.1
+     - 65.0 / 63.7
    * - fast_cold
-     - 11.57 / 10.85
-     - 15.64 / 15.62
-     - +6.6
-     - +0.2
-     - 69.5 / 69.4
-     - 57.6 / 56.4
+     - 11.89 / 11.21
+     - 16.39 / 16.20
+     - +6.1
+     - +1.2
+     - 67.8 / 68.2
+     - 57.0 / 55.4
 
 The locked rows ``model_rise`` and ``model_fall`` allow ±15 %. The model rises
-about 0.6 ns late at every corner, most likely because it leaves out the tail
-node (about 54 fF at typical); the fall agrees within 1 %. The UGF and phase
-margin columns compare the loop computed from the model's equations with the
-loop computed from the core's measured port responses; the loop bench itself
-gives 55.7 MHz and 61.2 deg at typical.
+about 0.55 to 0.7 ns late at three corners, most likely because it leaves out
+the tail node; the fall agrees within 1.4 %. The UGF
+and phase margin columns compare the loop computed from the model's equations
+with the loop computed from the core's measured port responses; the loop
+bench itself gives 54.8 MHz and 60.5 deg at typical. The output cascode
+enters the model only through the fitted go2 and c2 at out.
 
 .. list-table:: Model parameters, ``signoff run signoff/invref.toml``, extracted core
    :header-rows: 1
@@ -344,44 +461,44 @@ gives 55.7 MHz and 61.2 deg at typical.
      - 18.5
      - 20.8
    * - c1 (fF)
-     - 912
-     - 885
-     - 885
-     - 951
+     - 897
+     - 874
+     - 868
+     - 932
    * - gm3 (uS) / c3 (fF)
      - 545 / 413
      - 500 / 399
      - 483 / 391
-     - 606 / 433
+     - 607 / 433
    * - Cc (fF) / Rz (ohm)
-     - 769 / 690
-     - 845 / 759
-     - 844 / 753
-     - 693 / 624
+     - 804 / 663
+     - 883 / 727
+     - 883 / 721
+     - 724 / 603
    * - gm6 (mS)
-     - 4.81
-     - 4.33
-     - 4.32
-     - 5.50
+     - 4.51
+     - 4.13
+     - 4.01
+     - 5.07
    * - go2 (uS) / c2 (fF)
-     - 90.0 / 340
-     - 98.0 / 355
-     - 90.4 / 350
-     - 91.5 / 328
+     - 51.3 / 288
+     - 62.8 / 303
+     - 53.5 / 292
+     - 48.3 / 277
    * - cin (fF)
      - 56.4
      - 56.8
      - 54.2
-     - 56.8
+     - 56.9
    * - i5 / i7 (uA)
-     - 60.7 / 219
-     - 68.5 / 246
-     - 39.3 / 149
-     - 55.2 / 201
+     - 60.7 / 202
+     - 68.5 / 231
+     - 39.3 / 135
+     - 55.2 / 181
 
-From these parameters Rz·gm6 comes to 3.32, 3.29, 3.25 and 3.43 at the four
-corners, inside the window from 1 to 1 + C2/Cc (3.8 to 4.4 with C2 taken as
-c2 plus the 2 pF load). The GBW gm1/(2π·Cc) is 81, 63, 67 and 105 MHz, close
+From these parameters Rz·gm6 comes to 2.99, 3.00, 2.89 and 3.06 at the four
+corners, inside the window from 1 to 1 + C2/Cc (3.6 to 4.1 with C2 taken as
+c2 plus the 2 pF load). The GBW gm1/(2π·Cc) is 77, 60, 64 and 101 MHz, close
 to the 80 MHz and 65 MHz of the plan's budget, and its spread is mostly that
 of the passive corners.
 
@@ -392,25 +509,22 @@ The ADC kicks VOUT at every sample. We assume 40 MS/s, so each kick has one
 25 ns window to recover, and a packet of 10, 30 or 100 fC drawn through a
 transmission gate of kit devices into a capacitor that is reset between
 samples (benches/adc_sampler.spice). ``make -j2 kickback`` runs 4000 samples
-on the model at the four corners and the three input levels, and 20 samples on
-the transistors (extracted core in the whole circuit) at typical and slow_hot.
-Its record follows; the tables are generated from those runs, which were made
-before the power-down switches were added and have not been repeated. In the
-normal mode the switches moved the unity-gain frequency and the phase margin
-by under 0.1 % at every corner, and the supply power at typical fell from
-0.366 to 0.361 mW with the replica leg off (``signoff run
-signoff/invref.toml`` before and after).
+on the model at the four corners and the three input levels, each on
+parameters extracted from the extracted core at its own level and corner, and
+20 samples on the transistors (extracted core in the whole circuit) at typical
+and slow_hot. Its record follows, generated from the run of the present
+circuit with the output cascode.
 
 .. include:: kickback_summary.rst
 
-The two sets agree within 15 % in peak and recovery and within 2 uV in
-residual at every level of both corners. A review of the first circuit found
-peaks of 28 to 30 mV, recovery in 15 to 18.5 ns and residuals of 8 uV or less
-with 100 fC kicks. The peaks here are 21 to 25 mV, because the packet now
-passes through the sampler's own resistance (1 to 6.5 kOhm) and the re-centred
-core has more bandwidth; recovery (15 to 18 ns) and residual (at most 6.7 uV,
-model, slow_cold) are of the same order. Every kick is back within 0.1 mV
-before the next sample, and no sequence drifts.
+At 100 fC the peaks are 21 to 26 mV and recovery takes 15.6 to 17.8 ns. The
+largest residual is 7.5 uV (model, slow_cold). Every kick is back within
+0.1 mV before the next sample, and no sequence drifts. At slow_hot the model's
+residual is within 9 % of the transistors'. At typical it is 43 to 69 %
+smaller (by at most 1.94 uV), a difference that grows with the packet, as it
+would from a slow pole that the model does not carry. One case, typical at
+0.85 V with 10 fC, falls outside the 15 % agreement in recovery (-24.7 %);
+it is listed in signoff/pending.
 
 .. image:: plots/kickback_residual_charge.png
 
@@ -505,7 +619,7 @@ Layout
 ------
 
 The core measures 71.1 um by 82.1 um (5843 um2, ``invref_ota.area_um2``),
-with 608 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
+with 632 fF of extracted wiring capacitance (``invref_ota.wiring_fF``), both
 from ``signoff run signoff/invref_ota.toml``, which also finds zero DRC errors
 and an LVS match. The current-source units (100 of M7, 5 of M8, 30 of M5, all
 w=2u l=5u) fill fourteen rows with a dummy at each end and a substrate tie
@@ -513,19 +627,25 @@ under every row, and a full row of dummies lies above and below them. M8 takes
 the middle row, filled out with dummy units, M7 is split into five rows below
 it and five above, and M5's three rows sit next to M8, one below and two
 above. That puts the centroid of M7 3.2 um and that of M5 3.5 um from M8's.
+Each M7 row lands its drains on one Metal4 sink bus at the right of the array.
+The output cascode (10 fingers of 6 um, L = 0.5 um) sits just above the
+array's top tie under the lower edge of Cc, with ties of its own on three
+sides. Its sources take the sink bus and its drains join the out strap of M6,
+so M6, the cascode and Cc's top plate meet within about 15 um. Its gate vcn
+enters on Metal2 at the right edge, away from x1, d3 and the tail.
 The input pair sits above the array in common centroid (A B B A, dummies at
 both ends), the mirror M3/M4 above the pair in its own n-well on vdd1, and M6
 in two rows of 32 fingers in an n-well on vdd, sharing one gate strap. The
 power-down pull-up xm9 sits in the same n-well at the right end of that strap,
 its drain one via below x1, and pd_b runs up on Metal2 to a pin on the top
 edge. Rz and Cc sit at the right of M6. The extracted x1 carries 56 fF, of
-which 14.7 fF couples to out, within the 20 fF budgeted for it, and most of
-that is M6's own finger overlap.
+which 14.6 fF couples to out, within the 20 fF budgeted for it, and most of
+that is M6's own finger overlap. out carries 104 fF and sink 74 fF.
 
 .. image:: plots/invref_ota_layout.png
 
 Our own check of two kit rules on the built GDS (``make kit_rules``) finds the
-farthest N+ point 2.55 um from a substrate tie (LU.b allows 20 um) and the
+farthest N+ point 3.62 um from a substrate tie (LU.b allows 20 um) and the
 closest neighbour of a wide Metal1 line 0.27 um away (0.22 um needed). Metal2
 to Metal5 carry no neighbour within twice their limit, and the core has no
 TopMetal2.
@@ -533,8 +653,8 @@ TopMetal2.
 Mismatch
 --------
 
-Thirty fixed-seed mismatch samples at typical, extracted core, with the
-power-down switches in place (``make mismatch``):
+Thirty fixed-seed mismatch samples at typical, extracted core with its
+output cascode, the other blocks from their schematics (``make mismatch``):
 
 .. list-table::
    :header-rows: 1
@@ -545,48 +665,76 @@ power-down switches in place (``make mismatch``):
      - Lowest
      - Highest
    * - Loop UGF (MHz)
-     - 55.9
-     - 1.18
-     - 53.5
-     - 57.4
+     - 54.7
+     - 1.43
+     - 51.6
+     - 57.7
    * - Phase margin (deg)
-     - 61.2
-     - 0.18
-     - 60.8
-     - 61.7
+     - 60.6
+     - 0.15
+     - 60.3
+     - 60.9
+   * - Loop gain at 0.85 V (dB)
+     - 62.0
+     - 0.15
+     - 61.8
+     - 62.3
    * - Copy error, copy's own mismatch against M5 (%)
-     - -0.23
-     - 0.68
-     - -1.41
-     - 1.18
+     - -0.63
+     - 0.77
+     - -1.82
+     - 1.63
    * - Bias current into M8 (uA)
      - 10.10
      - 0.31
      - 9.57
      - 10.76
    * - ATEST against vbn, replica readout (mV)
-     - -1.08
-     - 1.18
-     - -3.21
-     - 1.45
+     - -0.81
+     - 1.15
+     - -2.71
+     - 1.22
    * - Supply power (mW)
-     - 0.359
-     - 0.011
      - 0.340
-     - 0.383
+     - 0.011
+     - 0.323
+     - 0.363
 
-Every sample meets the loop, copy and power rows. One sample of the replica
-readout lies 3.21 mV below vbn, outside the 3 mV that the ``vbn_readout``
-row holds the nominal circuit to, and about 5 % of parts would, with this
-mean and sigma (Design review, finding 14). The bias current spreads with a
-sigma of 3.1 % from the beta multiplier's own mismatch, and the power with
-it, which is why the second stage runs at 200 uA and not more (doc/notes,
-power under mismatch). The input offset sigma is the ``offset_sigma`` row of
-the results table. Adding the power-down devices moved the kit's mismatch
-draws among the devices, so that row's 30-sample sigma read 1.52 mV before
-this change and 1.78 and then 1.17 mV in its sign-off runs, with no change
-near the pair. The 95 % confidence interval of a sigma from 30 samples runs
-from 0.80 to 1.34 times the estimate.
+Every sample meets the loop, copy and power rows, and the replica readout
+stays within the 3 mV that the ``vbn_readout`` row holds the nominal circuit
+to. With this mean and sigma about 3 % of parts would fall outside it (Design
+review, finding 14). The bias current spreads with a sigma of 3.1 % from the
+beta multiplier's own mismatch, and the power with it, which is why the second
+stage runs at 200 uA and not more (doc/notes, power under mismatch). The
+input offset is given below. The 95 % confidence interval of a sigma from 30
+samples runs from 0.80 to 1.34 times the estimate.
+
+Input offset
+------------
+
+The offset of the follower is VOUT against VIN at rest (0.75 V, typical), and
+the ``offset_sigma`` row holds its sigma over 30 fixed-seed samples. The same
+samples give the mean, which is the systematic part of the offset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - Input offset (mV)
+     - 1.98
+     - 1.74
+     - -2.52
+     - 4.98
+
+The figures come from ``signoff sim signoff/invref.toml offset --corner
+typical --samples 30`` (extracted core inside the whole circuit, the other
+blocks from their schematics), summarised by tools/mismatch.py. ``make
+results`` puts the mean beside the sigma in the results table from the
+samples of the sign-off run itself, and fails if they are missing.
 
 Start-up
 --------
@@ -594,28 +742,26 @@ Start-up
 Besides the 100 ns and 50 us ramps of the start-up rows, ramps of 1, 5 and
 20 us were run once at the four corners (``make ramps``, extracted core, with
 EN tied to VDD through 10 kOhm). The output is within 2 mV of its final value
-at most 0.32 us after the end of the ramp (slow_hot, 1 us ramp), and already
+at most 0.33 us after the end of the ramp (slow_hot, 1 us ramp), and already
 inside at the end of every 5 us and 20 us ramp. At fast_cold the 1 us ramp
-gives 1.1 ns, which the sign-off took for a figure without its unit until the
-startup bench listed ``ready_us`` as printed, so that corner was rerun alone
-(``signoff sim signoff/invref.toml startup --corner fast_cold --at
-vdd_ramp=1u,5u,20u``).
+gives 1.3 ns, which the startup bench prints as it is (``ready_us`` is listed
+as printed).
 
 Crossings
 ---------
 
 Corners that the ranges allow besides the four above were run once on the
-present circuit with ``make -k -j3 crossings`` (extracted core, routed
-decoder), and the copy, readout and test-mode columns again with
-``make -k -j3 crossings CROSSING_BENCHES="itest testmode"`` after the
-replica leg's switch became an NMOS. ff at 1.32 V and 105 C is among them
-for the leakage with EN low. Every binding row holds there, including the DC
-gain at 1.08 V and 105 C with the low passives, where the constant-gm bias
-runs its highest current. The supply current with EN low, a target at
-typical only, is 1.2 to 1.42 uA at the three fast and hot corners, and the
-loop gain at 0.85 V misses the 55 dB that the plan aims at in the hot corners
-at 1.08 V (Known limitations). The test-mode column is the largest move of
-VOUT in any test-mode case, and the wake and standby columns are the largest
+present circuit with ``make -k -j2 crossings CROSSING_BENCHES="loop step
+startup itest psrr testmode wake headroom"`` (extracted core, the other blocks
+from their schematics, routed decoder). ff at 1.32 V and 105 C is among them
+for the leakage with EN low. Every binding row holds there but the loop gain
+at 0.85 V, which is 54.3 dB at 1.08 V and 105 C with the low passives at tt,
+ss and ff (Known limitations). The supply current with EN low, a target at
+typical only, is 1.16 to 1.24 uA at the three fast and hot corners. There the
+leakage of M7 also pulls a held VOUT down by 105 to 130 mV within the
+microsecond after EN falls, beyond the 100 mV that ``power_down_move``
+prints against. The test-mode column is the largest move of VOUT in any
+test-mode case, and the wake, standby and power-down columns are the largest
 over the three starting levels.
 
 .. list-table::
@@ -633,134 +779,154 @@ over the three starting levels.
      - VOUT in test mode (mV)
      - Wake-up (us)
      - Supply current with EN low (uA)
+     - VOUT move after EN falls (mV)
+     - M7 / cascode above saturation (mV)
    * - ss, 1.08 V, -40 C, low passives
-     - 63.7
-     - 57.9
-     - 60.4 / 58.6 / 55.9
-     - 11.6 / 15.4
-     - 0.24
-     - 36.9
+     - 62.8
+     - 57.3
+     - 64.7 / 62.1 / 58.6
+     - 12.0 / 16.2
+     - 0.25
+     - 36.7
      - -0.14
      - -1.04
-     - 0.38
+     - 0.41
      - 0.15
      - 0.0011
+     - 52
+     - 253 / 137
    * - ff, 1.08 V, 105 C, high passives
-     - 46.0
-     - 65.0
-     - 58.0 / 56.4 / 53.1
-     - 13.4 / 15.0
-     - 0.42
-     - 33.8
+     - 45.1
+     - 64.3
+     - 62.5 / 60.0 / 55.6
+     - 14.2 / 15.5
+     - 0.44
+     - 33.6
      - -0.07
      - -1.12
-     - 0.47
+     - 0.49
      - 0.20
-     - 1.38
+     - 1.16
+     - 105
+     - 63 / 174
    * - tt, 1.32 V, 105 C
-     - 54.2
-     - 62.4
-     - 61.0 / 60.3 / 59.2
-     - 12.2 / 13.1
-     - 0.30
-     - 35.3
+     - 53.3
+     - 62.2
+     - 66.2 / 64.8 / 63.0
+     - 12.5 / 13.4
+     - 0.31
+     - 35.0
      - -0.31
      - -1.00
-     - 0.54
+     - 0.51
      - 0.16
-     - 0.523
+     - 0.42
+     - 96
+     - 102 / 112
    * - ss, 1.32 V, -40 C, low passives
-     - 66.5
-     - 57.9
-     - 63.5 / 62.6 / 61.4
-     - 11.1 / 14.9
+     - 65.5
+     - 57.3
+     - 68.8 / 67.2 / 65.4
+     - 11.4 / 15.5
      - 0.17
-     - 37.2
+     - 37.0
      - -0.37
      - -0.87
-     - 0.40
-     - 0.10
-     - 0.00325
+     - 0.42
+     - 0.11
+     - 0.0034
+     - 77
+     - 255 / 133
    * - ff, 1.08 V, -40 C, low passives
-     - 66.3
-     - 56.3
-     - 60.3 / 58.6 / 56.0
-     - 11.3 / 16.1
+     - 65.3
+     - 55.3
+     - 64.8 / 62.3 / 58.8
+     - 11.7 / 16.8
      - 0.20
-     - 37.3
+     - 37.1
      - -0.21
      - -0.62
      - 0.44
      - 0.12
-     - 0.0141
+     - 0.014
+     - 50
+     - 180 / 212
    * - tt, 1.08 V, 105 C, low passives
-     - 60.9
-     - 59.4
-     - 57.8 / 56.0 / 52.2
-     - 11.4 / 11.9
-     - 0.40
-     - 36.4
+     - 60.1
+     - 59.2
+     - 61.8 / 59.1 / 54.3
+     - 11.6 / 12.1
+     - 0.41
+     - 36.1
      - -0.12
      - -1.16
-     - 0.49
+     - 0.55
      - 0.22
-     - 0.47
+     - 0.39
+     - 96
+     - 104 / 93
    * - ss, 1.08 V, 105 C, low passives
-     - 60.2
-     - 59.9
-     - 58.0 / 56.1 / 52.2
-     - 11.4 / 12.0
-     - 0.40
-     - 36.3
+     - 59.4
+     - 59.8
+     - 61.8 / 59.1 / 54.3
+     - 11.6 / 12.2
+     - 0.41
+     - 36.0
      - -0.15
      - -1.47
-     - 0.49
-     - 0.23
-     - 0.166
+     - 0.53
+     - 0.24
+     - 0.14
+     - 64
+     - 139 / 54
    * - ff, 1.08 V, 105 C, low passives
-     - 61.4
-     - 58.9
-     - 57.5 / 55.7 / 52.1
-     - 11.3 / 11.9
-     - 0.42
-     - 36.5
-     - -0.07
-     - -1.07
-     - 0.48
-     - 0.20
-     - 1.36
-   * - ff, 1.32 V, 105 C, low passives
-     - 63.7
+     - 60.4
      - 58.6
-     - 60.3 / 59.6 / 58.6
-     - 10.8 / 11.5
-     - 0.33
-     - 36.8
+     - 61.5 / 58.9 / 54.3
+     - 11.6 / 12.1
+     - 0.44
+     - 36.2
+     - -0.06
+     - -1.07
+     - 0.56
+     - 0.21
+     - 1.16
+     - 120
+     - 70 / 133
+   * - ff, 1.32 V, 105 C, low passives
+     - 62.6
+     - 58.3
+     - 65.3 / 63.9 / 62.2
+     - 11.1 / 11.8
+     - 0.34
+     - 36.6
      - -0.23
      - -0.95
-     - 0.60
-     - 0.15
-     - 1.42
+     - 0.57
+     - 0.16
+     - 1.24
+     - 130
+     - 71 / 130
 
 Known limitations
 -----------------
 
-The loop gain at 0.85 V falls to 53.3 dB at slow_hot and 52.1 dB at 1.08 V,
-105 C with the low passives (extracted core), because the input pair and M6
-run short of VDS at 1.08 V and the kit's NMOS has a gm/gds of only about 20 at
-L = 1 um when hot. The static follower error stays within 3.0 mV and the
-settled swing within 0.6 mV of the input step at the four corners (step
-bench, ``signoff run signoff/invref.toml``), so the binding rows hold, but the 55 dB that the plan aimed at there
-is missed. A longer pair or M6 costs more phase margin than it gives in gain
-(doc/notes, gain with low passives).
+The loop gain at 0.85 V holds 55 dB at the four signed-off corners (55.7 dB
+at slow_hot, extracted core) but falls to about 54.3 dB at 1.08 V, 105 C with
+the low passives (crossings, below), because M6 keeps only about 70 mV above
+saturation there. A wider M6 reaches 55 dB at those crossings only by taking
+the unity-gain frequency at slow_hot close to its 40 MHz limit (doc/notes,
+loop gain at 0.85 V and the output cascode).
 
-The unity-gain frequency is 44.9 MHz at slow_hot, above the 40 MHz limit but
-below the 50 MHz stretch row (doc/notes, UGF stretch).
+The unity-gain frequency is 44.2 MHz at slow_hot, above the 40 MHz limit but
+below the 50 MHz stretch row. Forty tail units reach it at every corner, but
+leave 52 deg at fast_cold and put a sixth of the mismatch samples above
+0.4 mW (doc/notes, UGF stretch).
 
-At the bottom of the input range (0.65 V) at slow_hot, M5 sits only 0.23 mV
+At the bottom of the input range (0.65 V) at slow_hot, M5 sits only 0.34 mV
 above its saturation voltage against the 50 mV that the plan asked for
 (``headroom_bottom``, extracted core). The loop gain at 0.65 V still holds at
-58.5 dB there and the settling rows hold, but the tail loses output resistance,
+62.8 dB there and the settling rows hold, but the tail loses output resistance,
 so the common-mode rejection is lower at that corner. A wider current-source
 unit would mend it (doc/notes, tail headroom).
 
@@ -772,6 +938,6 @@ The Verilog-A model covers the normal mode only. Its top level
 testbenches, but it ignores EN, so a system simulation of power-down and
 wake-up needs the transistor netlist.
 
-The supply current with EN low is 1.2 to 1.42 uA at ff and 105 C (Power-down,
+The supply current with EN low is 1.16 to 1.24 uA at ff and 105 C (Power-down,
 above), above the 1 uA that is met at typical, and a reference held on the
 ADC's capacitor decays within microseconds there.

@@ -3,7 +3,8 @@ Design review
 
 The plan of invref was reviewed before any circuit was drawn, and again later
 from the plan and the specification alone. The first whole circuit, the
-change to its test path and the power-down mode were reviewed after that. Each finding below is a failing case
+change to its test path, the power-down mode, the signed-off macro and the
+output cascode were reviewed after that. Each finding below is a failing case
 that the reviews worked by hand. The table keeps, for each one, how severe it
 is, what we changed, and the test or run that covers it today. Rows marked
 *pending* are on the pending list that CI prints (signoff/pending).
@@ -458,9 +459,177 @@ tied to VDD and EN rising before, during or after the ramp (ready within
 20 ns to 1 us (recovery within 0.28 us), and SEL glitches (both gates overlap
 for at most 6 ps, VOUT moves 0.63 mV at most).
 
-The findings 19 to 21, 23 to 27, 29, 30 and 32 of the review of the signed-off
-macro concern the margin over the input range and load and the drawing of the
-whole macro. They are not covered yet.
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was reviewed for its margin over the whole input range
+and load, and for what its users need beyond the rows. Findings 22, 26, 27,
+30 and 32 concern the drawing of the bias, copy, mux and decoder and the
+assembly of the macro, and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The DC loop gain was judged at 0.75 V only. At slow_hot it was 58.5 /
+       56.8 / 53.3 dB at 0.65 / 0.75 / 0.85 V, and 52.1 dB at 0.85 V at
+       1.08 V, 105 C, ff with the low passives.
+     - high
+     - An NMOS cascode on M7 with its gate from a new bias branch (Review of
+       the output cascode, below). The extracted core gives 55.70 dB at
+       0.85 V at slow_hot. The hot low-supply crossings stay at 54.3 dB
+       (schematic) and are listed.
+     - ``gain_low`` and ``gain_high`` rows at every corner, both binding;
+       ``make crossings`` with the gain at 0.85 V in its table;
+       ``gain_high_crossings`` on the pending list.
+   * - 20
+     - Supply rejection falls to 3 dB at 40 MHz, so ripple at the ADC's
+       sampling frequency reaches VOUT almost whole.
+     - medium
+     - None in the circuit, as expected of a PMOS driver with Miller
+       compensation. The datasheet gives the curve and the ripple at VOUT
+       for 10 mV on VDD (7.0 mV at 40 MHz, typical; 8.2 mV at slow_hot).
+     - ``make curves`` (benches/psrr_curve.sp, 1 kHz to 100 MHz, typical and
+       slow_hot, extracted core); Supply rejection in the datasheet.
+   * - 21
+     - The phase margin at fast_cold falls below 50 deg near 3 pF, while the
+       ADC's pin, its route and the VFB line add to the 2 pF.
+     - medium
+     - The datasheet states the largest load that keeps 50 deg: 2.91 pF at
+       fast_cold and 4.19 pF at typical (extracted core).
+     - ``make curves`` (benches/load_margin.sp, 1.5 to 6 pF, typical and
+       fast_cold), with tools/curves.py finding the 50 deg load and its
+       tests in tests/test_curves.py.
+   * - 23
+     - The model's kickback sequences at 0.65 and 0.85 V used parameters
+       extracted at 0.75 V, and their residuals differed from the
+       transistors' by 40 to 50 % of their size.
+     - low
+     - The parameter bench runs at each level, and each sequence takes the
+       parameters of its own level. The record gives each residual's
+       agreement in microvolts and relative to its size. At slow_hot the
+       model's residual now comes within 9 % of the transistors', but at
+       typical it stays 43 to 69 % smaller (at most 1.94 uV at 100 fC), and
+       one case (0.85 V, 10 fC) misses the 15 % agreement in recovery.
+     - ``make -j2 kickback`` record (Kickback in the datasheet);
+       ``kickback_agreement`` on the pending list.
+   * - 24
+     - The mean offset (VOUT against VIN at rest) was printed nowhere.
+     - low
+     - ``make results`` puts the mean of the offset row's 30 samples beside
+       its sigma, and the datasheet gives both.
+     - Results and Input offset in the datasheet, from the samples of
+       ``signoff run signoff/invref.toml``.
+   * - 25
+     - ``make typical`` took 6.5 minutes on a fresh clone, 259 s of it the
+       test-mode bench (seven whole buffers in one 11 us transient).
+     - low
+     - The test-mode bench runs one scenario a run, seven runs side by side
+       of 8 us (3 us for SEL rising) with steps of up to 2 ns, the model
+       bench runs its transistor step beside its block runs, and ``make
+       typical`` runs every bench at once on the machine's cores. A fresh
+       clone's ``make typical`` takes 2 min 4 s on 8 cores.
+     - The README gives the time of a fresh clone's ``make typical`` and the
+       commit it was taken on.
+   * - 29
+     - gain_high at 55 dB failed with no way named to reach it.
+     - high
+     - Three attempts recorded with their fast_cold phase margin and power
+       (doc/notes, loop gain at 0.85 V and the output cascode); the cascode
+       was taken.
+     - ``gain_high`` row; the note's attempts table.
+
+Review of the output cascode
+----------------------------
+
+One fresh review read only the specification, the plan, the change to the
+plan and the changed circuits, and ran its own decks on the schematics at the
+four corners and at crossings set with the supply and temperature. It found
+no binding row that fails. The figures below are the review's, from the
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - With VOUT held at 0.75 V, EN falling pulled vcn down in 1.3 to 2.7 ns,
+       while x1 took 12 to 27 ns to turn M6 off. The cascode cut the sink
+       off first and VOUT rose to 0.90 to 0.95 V (0.75 to 0.81 V before the
+       cascode).
+     - high
+     - vcn has no power-down switch. It decays through its two diodes once
+       the mirror is off, so the cascode stays on while M7 turns off with
+       vbn. VOUT now moves down by 51 to 66 mV (``signoff run
+       signoff/invref.toml``, extracted core, four corners).
+     - ``power_down_move`` row (largest move of VOUT in the microsecond
+       after EN falls, printed) at every corner, wake bench.
+   * - 43
+     - In the same event sink fell to -127 mV at slow_cold and vcn to
+       -67 mV at fast_cold, below VSS.
+     - medium
+     - As finding 42. sink and vcn now stay at 0.17 V or above in the
+       microsecond after EN falls (same run).
+     - ``power_down_inner`` row (lowest of sink and vcn after EN falls,
+       printed), wake bench.
+   * - 44
+     - The phase margin at fast_cold fell from 55.9 to 54.7 deg at 2 pF, and
+       the largest load for 50 deg from about 3.0 to 2.8 pF.
+     - medium
+     - None beyond Cc at 0.80 pF. The extracted core gives 55.1 deg at 2 pF
+       and 2.91 pF for 50 deg.
+     - ``phase_margin`` row; ``make curves``.
+   * - 45
+     - The cascode's gate diode ran at 0.95 uA/um against the cascode's
+       3.3 uA/um, so sink sat 34 to 76 mV below vbn, and M7 kept only 40 mV
+       above saturation at ff, 1.08 V, 105 C with the output at 0.65 V.
+     - medium
+     - The diode went from 2 um to 1.2 um, which splits the room between
+       M7 and the cascode. Over the four corners and nine crossings M7 keeps
+       63 mV or more and the cascode 54 mV or more (schematic).
+     - ``headroom_sink`` and ``headroom_cascode`` rows at every corner;
+       headroom bench in ``make crossings``.
+   * - 46
+     - The loop gain at 0.85 V at the hot low-supply crossings is 54.3 dB,
+       limited by M6 at 72 mV above saturation.
+     - low
+     - None; listed (finding 19).
+     - ``make crossings``; ``gain_high_crossings`` on the pending list.
+   * - 47
+     - M7 lost its channel-length current (224 to 201 uA) and Cc grew, so
+       the falling step slews about 12 % slower (typical 13.3 to 13.7 ns).
+     - low
+     - None; the settling rows hold.
+     - ``settle_fall`` rows.
+   * - 48
+     - Each 0.2 V step kicks vcn by 34 to 41 mV, back within 1 mV in 35 to
+       50 ns. No effect on settling or on the output noise at 1 MHz was seen.
+     - low
+     - None.
+     - ``settle_rise`` and ``settle_fall`` rows.
+   * - 49
+     - The mean offset rose by 0.17 to 0.32 mV, to 3.27 mV at slow_hot and
+       0.85 V.
+     - low
+     - None; the mean is now printed (finding 24).
+     - Input offset in the datasheet.
+
+Checked and sound by the same review: vcn comes up before vbn on wake at
+every corner, the wake time and the dip of a held reference are as before,
+start-up after a supply ramp takes 0.17 to 0.40 us, and the supply current
+with EN low is unchanged or lower. The review did not run the test-mode,
+copy, model, kickback, logic or flow benches, nor any extracted layout.
 
 Predictions against simulation
 ------------------------------
@@ -481,44 +650,60 @@ extracted core and the real bias.
      - slow_cold
      - fast_cold
    * - fp2, predicted (MHz)
-     - 114.8
-     - 113.2
-     - 105.3
      - 119.5
+     - 117.8
+     - 109.5
+     - 124.4
    * - UGF, predicted / simulated (MHz)
-     - 54.0 / 55.7
-     - 46.2 / 44.9
-     - 46.5 / 47.7
-     - 63.7 / 69.0
+     - 53.6 / 54.8
+     - 45.7 / 44.2
+     - 46.1 / 46.9
+     - 63.4 / 67.9
    * - Phase margin, predicted / simulated (deg)
-     - 58.0 / 61.2
-     - 63.4 / 65.9
-     - 60.8 / 64.4
-     - 52.6 / 56.2
+     - 58.7 / 60.5
+     - 64.0 / 65.5
+     - 61.4 / 63.5
+     - 53.3 / 55.2
    * - Loop gain at 0.65 V, predicted / simulated (dB)
-     - 61.6 / 61.1
-     - 59.0 / 58.5
-     - 61.5 / 61.0
-     - 63.8 / 63.2
+     - 66.7 / 66.2
+     - 63.2 / 62.8
+     - 66.3 / 65.7
+     - 69.4 / 68.7
    * - Loop gain at 0.75 V, predicted / simulated (dB)
-     - 60.6 / 60.0
-     - 57.3 / 56.8
-     - 60.0 / 59.3
-     - 63.1 / 62.4
+     - 64.9 / 64.3
+     - 60.6 / 60.2
+     - 63.9 / 63.2
+     - 68.0 / 67.2
    * - Loop gain at 0.85 V, predicted / simulated (dB)
-     - 59.2 / 58.4
-     - 53.9 / 53.3
-     - 57.6 / 56.8
-     - 62.1 / 61.2
-   * - Headroom, top / output / bottom (mV, 50 needed at the slow corners)
+     - 62.7 / 62.0
+     - 56.0 / 55.7
+     - 60.5 / 59.8
+     - 66.3 / 65.4
+   * - Headroom, top / output / bottom, predicted (mV, 50 needed)
      - 225 / 229 / 78
      - 94 / 82 / -21
      - 116 / 137 / 79
      - 363 / 372 / 150
+   * - Headroom, top / output / bottom, simulated (mV)
+     - 218 / 227 / 84
+     - 85 / 79 / 0.3
+     - 108 / 136 / 88
+     - 356 / 371 / 151
+   * - M7 and cascode above saturation, predicted (mV)
+     - 145 and 176
+     - 114 and 106
+     - 229 and 177
+     - 163 and 230
+   * - M7 and cascode above saturation, simulated (mV)
+     - 164 and 157
+     - 134 and 95
+     - 249 and 157
+     - 181 and 210
 
-Two targets of the plan are missed and stay open. The bottom of the input
-range at slow_hot has -21 mV of room by the model's VDsat of the
-current-source unit, yet the loop gain at 0.65 V holds at 58.5 dB there
-(doc/notes, tail headroom). The loop gain at 0.85 V at slow_hot is 53.3 dB
-against the 55 dB aimed at, while the settled swing and the follower error
-stay within a fraction of a millivolt (doc/notes, gain with low passives).
+One target of the plan is missed at the signed-off corners and stays open.
+The bottom of the input range at slow_hot has -21 mV of room by the model's
+VDsat of the current-source unit (0.3 mV simulated), yet the loop gain at
+0.65 V holds at 62.8 dB there (doc/notes, tail headroom). The loop gain at
+0.85 V now holds 55 dB at the four corners with the output cascode, and misses
+it only at the hot low-supply crossings (doc/notes, loop gain at 0.85 V and
+the output cascode).

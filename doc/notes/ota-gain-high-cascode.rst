@@ -97,8 +97,13 @@ M6 shorter (L = 0.25 um) went the other way: 56.6 deg at fast_cold but
 Result
 ------
 
-gain_high is a binding row at the four signed-off corners. The hot
+gain_high is a binding row at the four signed-off corners. On the extracted
+core it gives 55.7 dB at slow_hot and 59.8 to 65.4 dB at the other three, the
+phase margin at fast_cold is 55.2 deg and the power at typical 0.342 mW
+(``signoff run signoff/invref.toml``). The hot
 low-supply crossings (1.08 V, 105 C, low passives, tt, ss and ff) stay about
-0.7 dB short of 55 dB and are listed in signoff/pending. The cascode also
+0.7 dB short of 55 dB (54.27 to 54.33 dB, ``make crossings``, extracted core)
+and are listed in signoff/pending. The cascode also
 takes load margin: the largest load that keeps 50 deg at fast_cold fell from
-about 3.0 pF to 2.8 pF (datasheet, phase margin against load).
+about 3.1 pF to 2.9 pF (``make curves``, extracted core; datasheet, Load
+capacitance).

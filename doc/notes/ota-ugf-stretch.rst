@@ -63,6 +63,6 @@ The stretch is met at every corner and the power at typical is 0.389 mW, but
 above 0.4 mW (0.365 to 0.412 mW, against 0.320 to 0.361 mW with the circuit
 as taken). The phase margin at fast_cold leaves little for the ADC's pin and
 route: a load sweep at fast_cold keeps 50 deg only up to about 2.3 pF,
-against 2.8 pF as taken. With M7 at 100 units and Cc at 0.91 pF the loop
+against 2.8 pF as taken (both schematic). With M7 at 100 units and Cc at 0.91 pF the loop
 gave 52.5 MHz at slow_hot and 49.1 deg at fast_cold. We keep the row
 listed as a stretch row.

@@ -1,11 +1,11 @@
 # invref
 
-invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4 GHz radio, on IHP SG13G2 at 1.2 V (sg13_lv devices). It follows a 0.65 to 0.85 V reference tap, fed through 5 kOhm, into the 2 pF reference input of the ADC, and settles each 0.2 V kick within the sample. The amplifier is a two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS common-source driver, Cc in cap_cmim through Rz in rppd). Its bias comes from a constant-gm beta multiplier whose resistor is the same rppd as Rz, so the bandwidth and the zero follow one resistor over process and temperature instead of kT/q. A test mode shows a 1:10 copy of the tail current, or the bias voltage, at the ATEST pin.
+invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4 GHz radio, on IHP SG13G2 at 1.2 V (sg13_lv devices). It follows a 0.65 to 0.85 V reference tap, fed through 5 kOhm, into the 2 pF reference input of the ADC, and settles each 0.2 V kick within the sample. The amplifier is a two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS common-source driver, Cc in cap_cmim through Rz in rppd). Its bias comes from a constant-gm beta multiplier whose resistor is the same rppd as Rz, so the bandwidth and the zero follow one resistor over process and temperature instead of kT/q. An NMOS cascode on the second stage's current source, with its gate vcn from a branch of the bias, holds the loop gain at 55 dB up to the top of the input range. A test mode shows a 1:10 copy of the tail current, or the bias voltage, at the ATEST pin.
 
 ```
             VDD ──┬─────────────────┬──────────────────────────┐
                   │                 │                          │
-           ┌──────┴─────┐   vbn    ┌┴───────────────┐          │
+           ┌──────┴─────┐ vbn, vcn ┌┴───────────────┐          │
            │ invref_bias├─────────►│ invref_ota     ├──► VOUT ─┼── 2 pF (ADC)
            │ beta mult. │  VIN ───►│ inp  M1-M8     │          │
            │ + start-up │  VFB ───►│ inn  Cc, Rz    │          │
@@ -30,28 +30,31 @@ Worst figure over the four corners of the specification (typical, slow_hot, slow
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 44.9 MHz | slow_hot | extracted core |
-| Loop phase margin | ≥ 50 deg | 56.2 deg | fast_cold | extracted core |
-| DC loop gain at 0.75 V | ≥ 55 dB | 56.8 dB | slow_hot | extracted core |
-| 1 % settling, rising, typical | ≤ 25 ns | 12.4 ns | typical | extracted core |
-| 1 % settling, falling, typical | ≤ 25 ns | 13.5 ns | typical | extracted core |
-| 1 % settling, rising | ≤ 35 ns | 14.1 ns | slow_cold | extracted core |
-| 1 % settling, falling | ≤ 35 ns | 16.4 ns | slow_cold | extracted core |
-| Input offset, one sigma, 30 samples | ≤ 4 mV | 1.17 mV | typical | extracted core |
+| Loop unity-gain frequency into 2 pF | ≥ 40 MHz | 44.2 MHz | slow_hot | extracted core |
+| Loop phase margin | ≥ 50 deg | 55.2 deg | fast_cold | extracted core |
+| DC loop gain at 0.75 V | ≥ 55 dB | 60.2 dB | slow_hot | extracted core |
+| DC loop gain at 0.65 V (our own) | ≥ 55 dB | 62.8 dB | slow_hot | extracted core |
+| DC loop gain at 0.85 V (our own) | ≥ 55 dB | 55.7 dB | slow_hot | extracted core |
+| 1 % settling, rising, typical | ≤ 25 ns | 12.8 ns | typical | extracted core |
+| 1 % settling, falling, typical | ≤ 25 ns | 13.8 ns | typical | extracted core |
+| 1 % settling, rising | ≤ 35 ns | 15.0 ns | slow_cold | extracted core |
+| 1 % settling, falling | ≤ 35 ns | 16.9 ns | slow_cold | extracted core |
+| Input offset, one sigma, 30 samples (mean 1.98 mV) | ≤ 4 mV | 1.74 mV | typical | extracted core |
 | Test-current copy error | within ±5 % | -0.43 % | fast_cold | extracted core |
-| Supply power | ≤ 0.4 mW | 0.361 mW | typical | extracted core |
-| Start-up after the supply ramp | ≤ 10 us | 0.40 us | slow_hot, 100 ns ramp | extracted core |
+| Supply power | ≤ 0.4 mW | 0.342 mW | typical | extracted core |
+| Start-up after the supply ramp | ≤ 10 us | 0.41 us | slow_hot, 100 ns ramp | extracted core |
 | Wake-up, EN rising to VOUT within 2 mV (our own) | ≤ 2 us | 0.23 us | slow_hot | extracted core |
-| Supply current with EN low (our own) | ≤ 1 uA | 0.032 uA | typical | extracted core |
-| PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.6 dB | slow_hot | extracted core |
-| Unity-gain frequency (stretch) | ≥ 50 MHz | 44.9 MHz, missed | slow_hot | extracted core |
-| Model 1 % settling against transistors, rising | within ±15 % | +6.7 % | fast_cold | model against extracted core |
-| Model 1 % settling against transistors, falling | within ±15 % | +0.8 % | typical | model against extracted core |
+| Supply current with EN low (our own) | ≤ 1 uA | 0.028 uA | typical | extracted core |
+| M7 and its cascode above saturation (our own) | ≥ 50 mV | 134 and 95 mV | slow_hot | extracted core |
+| PSRR from VDD at 1 MHz (stretch) | ≥ 30 dB | 33.3 dB | slow_hot | extracted core |
+| Unity-gain frequency (stretch) | ≥ 50 MHz | 44.2 MHz, missed | slow_hot | extracted core |
+| Model 1 % settling against transistors, rising | within ±15 % | +6.1 % | fast_cold | model against extracted core |
+| Model 1 % settling against transistors, falling | within ±15 % | +1.4 % | typical | model against extracted core |
 | Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL and routed netlist |
 | Decoder routing and DRC violations | 0 | 0 | | routed decoder |
 | Decoder setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 5.25 and 0.68 ns | slow, fast | routed decoder |
 
-The figure of merit UGF·CL/P with the 2 pF load is 309 MHz·pF/mW at typical and 246 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5843 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). Rows still open, with their reasons, are listed in signoff/pending, which CI prints: three stretch rows, and the bias, copy, mux and macro, which are not drawn yet. Kickback sequences of 4000 samples at 40 MS/s on the model, with 20 samples on the transistors beside them, are recorded in the datasheet (`make -j2 kickback`, not gated): at 100 fC every kick is back within 0.1 mV in 15 to 18 ns, and the residual at the next sample is at most 6.7 uV (model, slow_cold).
+The figure of merit UGF·CL/P with the 2 pF load is 320 MHz·pF/mW at typical and 252 MHz·pF/mW at slow_hot, the lowest corner (datasheet, Results). The drawn core measures 5843 um2 with zero DRC errors and an LVS match (`signoff run signoff/invref_ota.toml`, SIGNOFF PASS). The phase margin stays at 50 deg up to a load of 2.91 pF at fast_cold and 4.19 pF at typical, and the supply rejection falls from 35 dB at 1 MHz to 3 dB at 40 MHz (`make curves`, extracted core; datasheet, Load capacitance and Supply rejection). Items still open, with their reasons, are listed in signoff/pending, which CI prints: two stretch rows (the 50 MHz UGF and the tail's headroom at 0.65 V), the loop gain at 0.85 V at the hot low-supply crossings outside CI, the model's kickback agreement at typical, and the bias, copy, mux and macro, which are not drawn yet. Kickback sequences of 4000 samples at 40 MS/s on the model, its parameters extracted at each input level, with 20 samples on the transistors beside them, are recorded in the datasheet (`make -j2 kickback`, not gated): at 100 fC every kick is back within 0.1 mV in 15.6 to 17.8 ns, and the residual at the next sample is at most 7.5 uV (model, slow_cold). At typical the model's residual is 43 to 69 % smaller than the transistors', which is listed.
 
 ## Getting started
 
@@ -62,7 +65,9 @@ make typical    # the whole circuit at the typical corner, printing its table
 make test       # builds the gm/ID tables and passes the tests
 ```
 
-`make all` also compiles the Verilog-A model (build/model/invref.osdi) and runs the decoder through the stock flow (`make flow`, into build/flow), whose final netlist gives circuits/invref_tctl.spice. `make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -k -j4 crossings` runs the corners outside the signed-off four (a corner that misses a row fails its job after all its benches ran), `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make -j2 kickback` the kickback sequences on the model and the transistors, `make logic` the decoder's testbench alone, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
+`make typical` runs the runs of every bench side by side on the machine's cores (`JOBS`, all of them by default). On a fresh clone of commit 0576e05 on 8 cores, `time make typical` took 2 min 4 s, the Python set-up, the core's layout and the model included.
+
+`make all` also compiles the Verilog-A model (build/model/invref.osdi) and runs the decoder through the stock flow (`make flow`, into build/flow), whose final netlist gives circuits/invref_tctl.spice. `make layout` draws the core (build/layout/invref_ota.gds), which the sign-off needs, and `make kit_rules` measures the LU.b and wide-metal spacing rules on it with our own script. `make signoff` runs the whole sign-off (all corners and the planted faults), as `.ci/run` does in CI for signoff/invref.toml and signoff/invref_ota.toml. Other targets, outside CI: `make sizing` prints the sizing script's per-corner predictions, `make -k -j4 crossings` runs the corners outside the signed-off four (a corner that misses a row fails its job after all its benches ran), `make mismatch` the 30 fixed-seed samples of the loop, copy and power benches, `make ramps` the start-up at further supply ramps, `make -j2 kickback` the kickback sequences on the model and the transistors, `make curves` the phase margin against load (typical and fast_cold) and the PSRR against frequency (typical and slow_hot) with their plots, `make logic` the decoder's testbench alone, `make plots`, `make layout-plot` and `make results` remake the datasheet's curves, layout picture and table.
 
 ## Layout of the repository
 
