@@ -9,10 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import plots  # noqa: E402
 from invref.measure import MeasureError, read_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LOAD = re.compile(r"_load_(\d+(?:\.\d+)?)([fpn])$")
 PICOFARADS = {"f": 1e-3, "p": 1.0, "n": 1e3}
 PSRR_MHZ = (1, 10, 40, 100)
@@ -26,19 +26,10 @@ def read_figures(log):
     log = Path(log)
     if not log.is_file():
         raise CurveError(f"{log}: missing")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise CurveError(f"{log}: unreadable figure in '{line}'") from error
-        if not math.isfinite(value):
-            raise CurveError(f"{log}: {match.group(1)} is not finite")
-        figures[match.group(1)] = value
-    return figures
+    try:
+        return mismatch.read_figures(log)
+    except mismatch.MismatchError as error:
+        raise CurveError(str(error)) from error
 
 
 def load_sweep(folder, corner):
