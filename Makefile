@@ -7,7 +7,7 @@ BENCHES := loop step offset itest power psrr startup testmode headroom wake pins
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot
+.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot macro
 
 all: setup tables sizing model flow
 
@@ -44,7 +44,7 @@ flow:
 logic:
 	$(PYTHON) -m invref.logic --out build/logic
 
-test: setup tables model
+test: setup tables model macro
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner, the runs of every bench side by side
@@ -131,9 +131,9 @@ curves: setup layout model
 	    --psrr-runs build/curves/psrr/spec/psrr_curve --psrr-corners $(PSRR_CORNERS) \
 	    --plots doc/plots --record build/curves.txt --run "make curves"
 
-# our own LU.b and wide-metal spacing check on every drawn block
-kit_rules: layout
-	@for cell in $(LAYOUT_CELLS); do \
+# our own LU.b and wide-metal spacing check on every drawn block and the macro
+kit_rules: layout macro
+	@for cell in $(LAYOUT_CELLS) invref; do \
 	    $(PYTHON) tools/kit_rules.py build/layout/$$cell.gds || exit 1; \
 	done
 
@@ -150,9 +150,10 @@ plots: setup layout model
 	    --startup $(STARTUP_RUNS)_100n $(STARTUP_RUNS)_50u \
 	    --wake $(WAKE_RUNS)_0 $(WAKE_RUNS)_0.75 $(WAKE_RUNS)_1.5
 
-signoff: layout model
+signoff: layout macro model
 	signoff run $(CONFIG)
 	@for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run signoff/invref_macro.toml
 
 # datasheet table from the last signoff run, with the mean of its offset samples
 results: setup
@@ -176,8 +177,24 @@ layout-%:
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON) tools/rppd_extblock.py build/layout/$*/$*.gds -o build/layout/$*.gds,cp build/layout/$*/$*.gds build/layout/$*.gds)
 
-# the core, and the bias, copy and mux side by side
-layout-plot: layout
+# the macro: layout/invref.tcl places the four blocks and the decoder's
+# routed die and wires them, and writes the LEF abstract beside the GDS. Its
+# LVS compares the drawn top level, which holds none of the estimated route
+# loads of circuits/invref.spice.
+FLOW_GDS := build/flow/results/ihp-sg13g2/invref_tctl/base/6_final.gds
+
+macro: layout
+	@test -s $(FLOW_GDS) || { echo "macro: $(FLOW_GDS) is missing; make flow builds it" >&2; exit 1; }
+	@rm -rf build/layout/invref build/layout/invref.gds build/layout/invref.lef build/layout/invref.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/invref.tcl </dev/null >build/layout/invref.log 2>&1
+	@test -s build/layout/invref/invref.gds -a -s build/layout/invref/invref.lef || { tail -20 build/layout/invref.log; exit 1; }
+	cp build/layout/invref/invref.gds build/layout/invref.gds
+	cp build/layout/invref/invref.lef build/layout/invref.lef
+	sed '/^c/d' circuits/invref.spice > build/layout/invref.spice
+
+# the macro, the core, and the bias, copy and mux side by side
+layout-plot: layout macro
+	$(PYTHON) tools/layout_plot.py build/layout/invref.gds doc/plots/invref_layout.png
 	$(PYTHON) tools/layout_plot.py build/layout/invref_ota.gds doc/plots/invref_ota_layout.png
 	$(PYTHON) tools/layout_plot.py build/layout/invref_bias.gds build/layout/invref_itest.gds \
 	    build/layout/invref_tmux.gds doc/plots/invref_leaves_layout.png

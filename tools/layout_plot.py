@@ -65,6 +65,15 @@ def plot(files, png, pixels):
     else:
         index = view.show_layout(side_by_side(files), False)
     view.max_hier()
+
+    # KLayout's own styles for the rest, without pin shapes and the outline,
+    # which would hatch over a whole macro
+    layers = view.begin_layers()
+    while not layers.at_end():
+        if layers.current().source_datatype in (2, 4):
+            view.delete_layer(layers)
+        else:
+            layers.next()
     for layer, datatype, name, colour, pattern in LAYERS:
         props = lay.LayerProperties()
         props.source = f"{layer}/{datatype}@1"
