@@ -7,7 +7,7 @@ BENCHES := loop step offset itest power psrr startup testmode headroom wake pins
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot macro
+.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot macro pins
 
 all: setup tables sizing model flow
 
@@ -191,6 +191,10 @@ macro: layout
 	cp build/layout/invref/invref.gds build/layout/invref.gds
 	cp build/layout/invref/invref.lef build/layout/invref.lef
 	sed '/^c/d' circuits/invref.spice > build/layout/invref.spice
+
+# the datasheet's pin table, from the macro's LEF
+pins: macro
+	$(PYTHON) tools/lef_pins.py build/layout/invref.lef --rst doc/macro_pins.rst
 
 # the macro, the core, and the bias, copy and mux side by side
 layout-plot: layout macro

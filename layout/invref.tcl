@@ -118,7 +118,6 @@ to_vdd m2 [expr {$copy_supply_x - 0.5}] [expr {$copy_supply_x + 0.5}] [copy_y 20
 set strap_x1 170.0;  set strap_x2 172.0
 set branch_y1 11.2;  set branch_y2 12.2
 rect m5 $strap_x1 $branch_y1 $strap_x2 [expr {$vdd_y2 - 0.2}]
-vias [expr {$strap_x1 + 0.2}] [expr {$vdd_y1 + 0.3}] [expr {$strap_x2 - 0.2}] [expr {$vdd_y2 - 0.5}] 3 5
 rect m4 [expr {$tctl_x + 8.3}] $branch_y1 $strap_x2 $branch_y2
 vias [expr {$strap_x1 + 0.2}] [expr {$branch_y1 + 0.2}] [expr {$strap_x2 - 0.2}] [expr {$branch_y2 - 0.2}] 4 5
 vias [expr {$tctl_x + 8.55}] [expr {$branch_y1 + 0.3}] [expr {$tctl_x + 8.75}] [expr {$branch_y2 - 0.3}] 2 4
@@ -274,30 +273,49 @@ vias [expr {$out_x1 + 0.1}] 4.7 [expr {$out_x2 - 0.1}] 5.3 2 3
 rect m2 $out_x1 0 $out_x2 5.0
 port_pin vout m2 $out_x1 0 $out_x2 0.6 output analog
 
-# VIN and VFB: left edge on Metal3, over the empty corner above the copy, to
-# the core's input pins. VFB also feeds the copy's sense filter.
+# VIN: left edge on Metal3, over the empty corner above the copy, to the
+# core's input pin
 set in_via_x 41.9
-foreach {name pin_y1 pin_y2} {vin 62.875 63.165  vfb 59.435 59.725} {
-    set y1 [expr {$core_y + $pin_y1}]
-    set y2 [expr {$core_y + $pin_y2}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    rect m3 0 $y1 [expr {$in_via_x + 0.2}] $y2
-    stack $in_via_x $y 2 3
-    rect m2 [expr {$in_via_x - 0.2}] $y1 [expr {$core_x + 0.8}] $y2
-    port_pin $name m3 0 $y1 0.6 $y2 input analog
-}
-set sense_y [copy_y 19.3]
-hwire m2 [copy_x 0.5] [expr {$in_via_x + 0.15}] $sense_y 0.3
-vwire m2 $in_via_x [expr {$sense_y - 0.15}] [expr {$core_y + 59.58}] 0.3
+set y1 [expr {$core_y + 62.875}]
+set y2 [expr {$core_y + 63.165}]
+rect m3 0 $y1 [expr {$in_via_x + 0.2}] $y2
+stack $in_via_x [expr {($y1 + $y2) / 2.0}] 2 3
+rect m2 [expr {$in_via_x - 0.2}] $y1 [expr {$core_x + 0.8}] $y2
+port_pin vin m3 0 $y1 0.6 $y2 input analog
 
-# supply pins: the whole trunks, reachable from either side
-port_pin vss m3 0 $vss_y1 $width $vss_y2 bidirectional ground
-port_pin vdd m3 0 $vdd_y1 $width $vdd_y2 bidirectional power
+# VFB: from the core's inn pin down the gap beside the copy, where it picks
+# up the copy's sense filter, and along under the core to a pin on the
+# bottom edge beside VOUT, so the sense line and the output leave the macro
+# together and are tied at the load
+set vfb_y [expr {$core_y + 59.58}]
+set vfb_under_y 10.4
+set vfb_x 96.5
+rect m2 [expr {$in_via_x - 0.2}] [expr {$core_y + 59.435}] [expr {$core_x + 0.8}] [expr {$core_y + 59.725}]
+stack $in_via_x $vfb_y 2 3
+vwire m3 $in_via_x $vfb_under_y $vfb_y 0.3
+set sense_y [copy_y 19.3]
+hwire m2 [copy_x 0.5] $in_via_x $sense_y 0.3
+stack $in_via_x $sense_y 2 3
+hwire m3 $in_via_x $vfb_x $vfb_under_y 0.3
+vwire m3 $vfb_x 6.2 $vfb_under_y 0.3
+stack $vfb_x 6.2 2 3
+vwire m2 $vfb_x 0 6.2 0.4
+port_pin vfb m2 [expr {$vfb_x - 0.2}] 0 [expr {$vfb_x + 0.2}] 0.6 input analog
+
+# supply pins: the whole trunks on Metal3, Metal4 and Metal5, so that a grid
+# can land on them from above as well as from either side
+foreach {name y1 y2 use} [list vss $vss_y1 $vss_y2 ground vdd $vdd_y1 $vdd_y2 power] {
+    vias 0.4 [expr {$y1 + 0.4}] [expr {$width - 0.4}] [expr {$y2 - 0.4}] 3 5
+    foreach layer {m3 m4 m5} {
+        port_pin $name $layer 0 $y1 $width $y2 bidirectional $use
+    }
+}
 
 # outline for the abstract
 box 0um 0um ${width}um ${height}um
 property FIXED_BBOX [box values]
 property LEFclass BLOCK
+property LEFsymmetry "X Y"
 
 writeall force invref
 gds write invref
