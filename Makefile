@@ -7,7 +7,7 @@ BENCHES := loop step offset itest power psrr startup testmode headroom wake pins
 CORNERS := typical slow_hot slow_cold fast_cold
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot macro pins
+.PHONY: all setup tables sizing model flow logic test typical crossings ramps mismatch kit_rules kickback curves plots results signoff clean layout layout-plot macro pins route-loads
 
 all: setup tables sizing model flow
 
@@ -191,6 +191,14 @@ macro: layout
 	cp build/layout/invref/invref.gds build/layout/invref.gds
 	cp build/layout/invref/invref.lef build/layout/invref.lef
 	sed '/^c/d' circuits/invref.spice > build/layout/invref.spice
+
+# the top level's route loads from the extracted macro, less what the blocks'
+# own extractions hold, beside the loads of circuits/invref.spice
+route-loads: macro
+	@rm -rf build/routeloads
+	signoff extract signoff/invref_macro.toml invref --out build/routeloads/macro --to build/routeloads/macro_cells
+	signoff extract $(CONFIG) --out build/routeloads/leaves --to build/routeloads/leaf_cells
+	$(PYTHON) tools/route_loads.py build/routeloads/macro_cells/invref.spice build/routeloads/leaf_cells
 
 # the datasheet's pin table, from the macro's LEF
 pins: macro

@@ -132,7 +132,7 @@ vias [tmux_x 13.9] [expr {$branch_y1 + 0.2}] [tmux_x 7.0] [expr {$branch_y2 - 0.
 # drain route.
 set vbn_gap_x 117.5
 set vbn_y 8.5
-set vbn_left_x 41.0
+set vbn_left_x 40.45
 hwire m3 [expr {$vbn_gap_x - 0.2}] [expr {$bias_x + 0.6}] [expr {$bias_y + 3.35}] 0.3
 stack $vbn_gap_x [expr {$bias_y + 3.35}] 2 3
 vwire m2 $vbn_gap_x $vbn_y [expr {$bias_y + 3.35}] 0.3
@@ -290,13 +290,16 @@ port_pin vin m3 0 $y1 0.6 $y2 input analog
 set vfb_y [expr {$core_y + 59.58}]
 set vfb_under_y 10.4
 set vfb_x 96.5
-rect m2 [expr {$in_via_x - 0.2}] [expr {$core_y + 59.435}] [expr {$core_x + 0.8}] [expr {$core_y + 59.725}]
-stack $in_via_x $vfb_y 2 3
-vwire m3 $in_via_x $vfb_under_y $vfb_y 0.3
+# The riser keeps 1.9 um from vbn's on the far side of the gap, since VFB
+# moves with every step.
+set vfb_riser_x 42.6
+rect m2 [expr {$vfb_riser_x - 0.2}] [expr {$core_y + 59.435}] [expr {$core_x + 0.8}] [expr {$core_y + 59.725}]
+stack $vfb_riser_x $vfb_y 2 3
+vwire m3 $vfb_riser_x $vfb_under_y $vfb_y 0.3
 set sense_y [copy_y 19.3]
-hwire m2 [copy_x 0.5] $in_via_x $sense_y 0.3
-stack $in_via_x $sense_y 2 3
-hwire m3 $in_via_x $vfb_x $vfb_under_y 0.3
+hwire m2 [copy_x 0.5] $vfb_riser_x $sense_y 0.3
+stack $vfb_riser_x $sense_y 2 3
+hwire m3 $vfb_riser_x $vfb_x $vfb_under_y 0.3
 vwire m3 $vfb_x 6.2 $vfb_under_y 0.3
 stack $vfb_x 6.2 2 3
 vwire m2 $vfb_x 0 6.2 0.4
