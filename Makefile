@@ -183,8 +183,10 @@ layout-%:
 # loads of circuits/invref.spice.
 FLOW_GDS := build/flow/results/ihp-sg13g2/invref_tctl/base/6_final.gds
 
-macro: layout
-	@test -s $(FLOW_GDS) || { echo "macro: $(FLOW_GDS) is missing; make flow builds it" >&2; exit 1; }
+$(FLOW_GDS):
+	$(MAKE) flow
+
+macro: layout $(FLOW_GDS)
 	@rm -rf build/layout/invref build/layout/invref.gds build/layout/invref.lef build/layout/invref.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/invref.tcl </dev/null >build/layout/invref.log 2>&1
 	@test -s build/layout/invref/invref.gds -a -s build/layout/invref/invref.lef || { tail -20 build/layout/invref.log; exit 1; }
@@ -200,9 +202,9 @@ route-loads: macro
 	signoff extract $(CONFIG) --out build/routeloads/leaves --to build/routeloads/leaf_cells
 	$(PYTHON) tools/route_loads.py build/routeloads/macro_cells/invref.spice build/routeloads/leaf_cells
 
-# the datasheet's pin table, from the macro's LEF
+# the pin tables of the datasheet and the README, from the macro's LEF
 pins: macro
-	$(PYTHON) tools/lef_pins.py build/layout/invref.lef --rst doc/macro_pins.rst
+	$(PYTHON) tools/lef_pins.py build/layout/invref.lef --rst doc/macro_pins.rst --markdown README.md
 
 # the macro, the core, and the bias, copy and mux side by side
 layout-plot: layout macro

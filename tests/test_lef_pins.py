@@ -242,3 +242,28 @@ def test_edge_shape_beside_a_trunk_still_fails():
   END vdd""")
     with pytest.raises(lef_pins.LefError, match="trunks and edge shapes mixed"):
         lef_pins.rows(lef_pins.parse(text, "case")["cell"])
+
+
+def test_markdown_table_known_answer():
+    block = lef_pins.markdown(lef_pins.parse(TEXT, "case")["cell"])
+    lines = block.splitlines()
+    assert lines[0] == lef_pins.MARKDOWN_START and lines[-1] == lef_pins.MARKDOWN_END
+    assert lines[1] == "| Pin | Direction | Use | Layer | Edge | Position (um) | Width (um) |"
+    assert lines[3] == "| " + " | ".join(ROWS[0]) + " |"
+    assert len(lines) == 3 + len(ROWS) + 1
+
+
+def test_markdown_block_is_replaced_in_place():
+    block = lef_pins.markdown(lef_pins.parse(TEXT, "case")["cell"])
+    text = f"before\n{lef_pins.MARKDOWN_START}\nold row\n{lef_pins.MARKDOWN_END}\nafter\n"
+    assert lef_pins.replace_block(text, block, "readme") == "before\n" + block + "after\n"
+    again = lef_pins.replace_block(lef_pins.replace_block(text, block, "readme"), block, "readme")
+    assert again == "before\n" + block + "after\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n",
+                                  f"{lef_pins.MARKDOWN_END}\n{lef_pins.MARKDOWN_START}\n",
+                                  f"{lef_pins.MARKDOWN_START}\n{lef_pins.MARKDOWN_START}\n{lef_pins.MARKDOWN_END}\n"])
+def test_markdown_without_one_marked_block_fails(text):
+    with pytest.raises(lef_pins.LefError, match="no single pin table"):
+        lef_pins.replace_block(text, "block\n", "readme")

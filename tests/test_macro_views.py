@@ -221,3 +221,13 @@ def test_pin_table_lists_every_port():
     assert pins[0] == "Pin"
     assert sorted(pins[1:]) == sorted(port.upper() for port in PORTS)
 
+
+
+# the README's pin table
+
+def test_readme_pin_table_matches_the_lef():
+    if not (ROOT / LEF).is_file():
+        pytest.fail(f"{LEF} is missing; make macro builds it")
+    readme = (ROOT / "README.md").read_text()
+    wanted = lef_pins.markdown(lef_pins.read(str(ROOT / LEF)))
+    assert wanted in readme, "README.md's pin table is out of date: make pins"
