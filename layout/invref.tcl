@@ -206,43 +206,34 @@ hwire m4 [expr {$core_x + 42.85}] $pd_b_gap_x $pd_b_over_y 0.4
 stack [expr {$core_x + 42.85}] $pd_b_over_y 2 4
 vwire m2 [expr {$core_x + 42.85}] [expr {$core_y + 81.5}] $pd_b_over_y 0.3
 
+# decoder pin at from_x up to its track, along it and down to the mux's pin at to_x
+proc to_mux {from_x to_x track} {
+    vwire m2 $from_x $::tctl_top $track 0.2
+    stack $from_x $track 2 3
+    hwire m3 $from_x $to_x $track 0.3
+    stack $to_x $track 2 3
+    vwire m2 $to_x [expr {$::mux_top - 0.6}] $track 0.3
+}
+
 # en_v: bias and mux
 set en_v_track [expr {$pd_b_track + 0.7}]
-vwire m2 $en_v_x $tctl_top $en_v_track 0.2
-stack $en_v_x $en_v_track 2 3
-hwire m3 [expr {$bias_x + 8.0}] [tmux_x 2.04] $en_v_track 0.3
+to_mux $en_v_x [tmux_x 2.04] $en_v_track
+hwire m3 [expr {$bias_x + 8.0}] $en_v_x $en_v_track 0.3
 stack [expr {$bias_x + 8.0}] $en_v_track 3 4
 vwire m4 [expr {$bias_x + 8.0}] $en_v_track $bias_pins_y 0.4
-stack [tmux_x 2.04] $en_v_track 2 3
-vwire m2 [tmux_x 2.04] [expr {$mux_top - 0.6}] $en_v_track 0.3
 
 # en_vb: one Metal2 line from the mux's pin up to the bias's, crossing the
 # channel, with a jog onto the bias's pin 0.5 um to its left
 set en_vb_track [expr {$pd_b_track + 1.4}]
 set en_vb_x2 [tmux_x 13.84]
 set en_vb_bias_x [expr {$bias_x + 24.58}]
-vwire m2 $en_vb_x $tctl_top $en_vb_track 0.2
-stack $en_vb_x $en_vb_track 2 3
-hwire m3 $en_vb_x $en_vb_x2 $en_vb_track 0.3
-stack $en_vb_x2 $en_vb_track 2 3
-vwire m2 $en_vb_x2 [expr {$mux_top - 0.6}] $en_vb_track 0.3
+to_mux $en_vb_x $en_vb_x2 $en_vb_track
 rect m2 [expr {$en_vb_bias_x - 0.15}] [expr {$en_vb_track - 0.2}] [expr {$en_vb_x2 + 0.15}] [expr {$bias_y - 0.6}]
 vwire m2 $en_vb_bias_x [expr {$bias_y - 0.6}] $bias_pins_y 0.3
 
 # en_i and en_ib: mux only
-set en_i_track [expr {$pd_b_track + 2.1}]
-vwire m2 $en_i_x $tctl_top $en_i_track 0.2
-stack $en_i_x $en_i_track 2 3
-hwire m3 $en_i_x [tmux_x 3.61] $en_i_track 0.3
-stack [tmux_x 3.61] $en_i_track 2 3
-vwire m2 [tmux_x 3.61] [expr {$mux_top - 0.6}] $en_i_track 0.3
-
-set en_ib_track [expr {$pd_b_track + 2.8}]
-vwire m2 $en_ib_x $tctl_top $en_ib_track 0.2
-stack $en_ib_x $en_ib_track 2 3
-hwire m3 $en_ib_x [tmux_x 9.61] $en_ib_track 0.3
-stack [tmux_x 9.61] $en_ib_track 2 3
-vwire m2 [tmux_x 9.61] [expr {$mux_top - 0.6}] $en_ib_track 0.3
+to_mux $en_i_x [tmux_x 3.61] [expr {$pd_b_track + 2.1}]
+to_mux $en_ib_x [tmux_x 9.61] [expr {$pd_b_track + 2.8}]
 
 # control inputs: from the decoder's left edge down the gap to the bottom
 # edge, under the vss trunk on Metal2
