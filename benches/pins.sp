@@ -28,9 +28,14 @@ ven en_drive 0 pwl(0 {en_start} 1u {en_start} 1.001u {en_end})
 vtest test_drive 0 {test_level}
 vsel sel_drive 0 {test_level}
 
+* rep peaks about 30 ns after EN falls in scenario 1, so it takes 2 ns steps.
+* The others hold their inputs still and average a settled current.
+.param max_step = {scenario == 1 ? 2n : 20n}
+.csparam max_step = {max_step}
+
 .control
 save vdd vsupply#branch xdut.xbias.rep
-tran 1n 3u
+tran 1n 3u 0 $&max_step
 
 * the replica leg's drain over the power-down that follows EN falling
 meas tran rep_high max v(xdut.xbias.rep) from=1u to=3u

@@ -21,6 +21,10 @@ cpin atest 0 1p
 
 .csparam stop_time = {vdd_ramp + 20u}
 
+* 10 ns steps after a fast ramp. Along a slow one the step is a thousandth
+* of the ramp, in which the supply moves 1.2 mV, less than the 2 mV band.
+.csparam max_step = {max(10n, vdd_ramp/1000)}
+
 * The live check compares the end of the ramp run with an operating point of
 * the same circuit, so a bias that never started fails even though VOUT sits
 * still inside its own band.
@@ -29,7 +33,7 @@ save vdd vin vout vsupply#branch
 op
 let supply_op = i(vsupply)
 set supply_op_text = $&supply_op
-tran 2n $&stop_time 0 10n uic
+tran 2n $&stop_time 0 $&max_step uic
 wrdata startup.txt v(vdd) v(vout)
 
 * the last microsecond of the run, wherever the run ended

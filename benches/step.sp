@@ -14,10 +14,11 @@ cload vout 0 2p
 ratest atest 0 100meg
 cpin atest 0 1p
 
-* the post script reads the second cycle: rising edge at 400 ns, falling at 550 ns
+* The post script reads the second cycle: rising edge at 400 ns, falling at
+* 550 ns. Steps of up to 200 ps move its settling times by up to 25 ps.
 .control
 save ref vout
-tran 20p 700n 0 50p
+tran 20p 700n 0 200p
 wrdata step.txt v(ref) v(vout)
 .endc
 .end

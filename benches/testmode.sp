@@ -46,9 +46,12 @@ cmeter atest 0 {scenario == 2 || scenario == 5 ? 100p : 10p}
 
 .control
 save vout xdut.vbn atest
-* Steps of up to 2 ns halve the run. At typical every figure came out equal
-* or up to 6 % higher than with the 1 ns limit.
-tran 1n $&tstop 0 2n
+* VOUT's kicks ring for tens of nanoseconds after each edge. Steps held to
+* 2 ns read their peaks up to 8 % above a run at 0.5 ns with trtol 1, and
+* the tighter truncation error alone (trtol 1 for 7) brings them within 4 %.
+* The 8 ns limit is for the slow settling of ATEST and vbn in between.
+option trtol=1
+tran 1n $&tstop 0 8n
 
 * the post script takes VOUT's move from its rest at 0.9 us, and vbn and
 * ATEST of the SEL-high 10 pF case

@@ -24,7 +24,11 @@ cpin atest 0 1p
 
 .control
 save en vdd vin vout vsupply#branch xdut.xota.sink xdut.vcn
-tran 1n 5u
+* Without a limit of its own the step would be held to the 1 ns print step.
+* At 2 ns wake_us moves by under 0.5 ns and the power-down figures by under
+* 0.01 mV, but wake_dip_mv from VDD reads its 3 ns wide valley 5 mV short of
+* a 0.5 ns run (1 mV at 1 ns).
+tran 1n 5u 0 2n
 wrdata wake.txt v(en) v(vout)
 
 * leakage over the last half of the first microsecond

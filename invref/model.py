@@ -24,8 +24,16 @@ REST_LEVEL = 0.75
 REST_LINE = "vref ref 0 0.75"
 INPUT_RANGE = (0.65, 0.85)
 
-# VOUT and the 10 fF wire load of the top level, which the model leaves out
-LOOP_LOAD = 2e-12 + 10e-15
+# parts of the core deck, and the sources of its forced copy with the rest
+# value that each takes in the sweeps
+CORE_PARTS = {"rest": 1, "ac": 2, "m6": 3, "mirror": 4}
+REST_NAMES = ["vx1", "vd3", "vout", "i5", "i7"]
+FORCED_LINES = {"vin_forced in_forced 0 0.75": "vout", "vout_forced out_forced 0 0.75": "vout",
+                "vx1_forced xforced.xota.x1 0 0.8": "vx1", "vd3_forced xforced.xota.d3 0 0.8": "vd3"}
+
+# VOUT and the 2 fF route load of the top level on it, which the model leaves
+# out. VFB's own route load sits on the driven side of the broken loop.
+LOOP_LOAD = 2e-12 + 2e-15
 
 # a lost operating point must fail the run, not fall back to a transient one
 OP_TROUBLE = ("Transient op started", "stepping failed")
@@ -56,10 +64,19 @@ def replace_line(text, line, lines, source):
     return pattern.sub(lambda _: "\n".join(lines), text)
 
 
-def core_deck(header, netlist, level=REST_LEVEL):
-    """The core deck on this corner's circuit, its follower resting at `level`."""
-    text = with_lines(CORE_DECK, [include(header), include(netlist)])
-    return replace_line(text, REST_LINE, [f"vref ref 0 {level:g}"], CORE_DECK)
+def core_deck(header, netlist, level=REST_LEVEL, part="rest", rest=None):
+    """One part of the core deck on this corner's circuit, its follower resting
+    at `level`. The sweeps force their copy to `rest`, the rest part's figures."""
+    text = with_lines(CORE_DECK, [include(header), include(netlist), f".param part={CORE_PARTS[part]}"])
+    text = replace_line(text, REST_LINE, [f"vref ref 0 {level:g}"], CORE_DECK)
+    if rest is None:
+        if part in ("m6", "mirror"):
+            raise BenchError(f"the {part} sweep needs the rest point")
+        return text
+    for line, name in FORCED_LINES.items():
+        source = line.rsplit(" ", 1)[0]
+        text = replace_line(text, line, [f"{source} {rest[name]!r}"], CORE_DECK)
+    return text
 
 
 def param_text(params, level):
@@ -116,7 +133,7 @@ def core_responses(folder, level=0.75):
         raise BenchError("ac_d3.txt: another frequency axis")
     # the 5 kOhm source is the bench's, not the core's
     admittance[extract.INP, extract.INP] -= 1 / 5e3
-    rest = extract.read_figures(folder / "rest.txt", ["vx1", "vd3", "vout", "i5", "i7"])
+    rest = extract.read_figures(folder / "rest.txt", REST_NAMES)
     if not abs(rest["vout"] - level) < 0.02:
         raise BenchError(f"the follower rests at {rest['vout']:.4f} V, not at its {level} V input")
     # M6 alone draws from its supply; M3 and M4 share theirs at the same gate
@@ -159,17 +176,27 @@ def main(argv=None):
         print(f"model: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({error})",
               file=sys.stderr)
         return 1
-    transistor_run = None
+    started = []
     try:
-        # The transistors' step needs nothing from the block runs, so it runs
-        # beside them and the bench takes the time of the longer of the two.
+        # The transistors' step and the AC runs of the core need nothing from
+        # the other runs, so they run beside them. The sweeps wait for the
+        # rest point only.
         transistor_step = with_lines(STEP_DECK, [include(header), include(netlist), include(TOP)],
                                      replaces=".include circuits/invref.spice")
         transistor_run = start_deck(run / "step_transistors", "step", transistor_step)
+        started.append(transistor_run)
 
         # block measurements
         core = run / "core"
-        run_deck(core, "model_core", core_deck(header, netlist, args.level), strict_op=True)
+        core_runs = {"ac": start_deck(core, "model_core_ac", core_deck(header, netlist, args.level, "ac"))}
+        started.append(core_runs["ac"])
+        run_deck(core, "model_core_rest", core_deck(header, netlist, args.level, "rest"), strict_op=True)
+        rest = extract.read_figures(core / "rest.txt", REST_NAMES)
+        for part in ("m6", "mirror"):
+            core_runs[part] = start_deck(core, f"model_core_{part}", core_deck(header, netlist, args.level, part, rest))
+            started.append(core_runs[part])
+        for part, process in core_runs.items():
+            finish_deck(process, core, f"model_core_{part}", strict_op=True)
         frequency, admittance, mirror, rest, laws = core_responses(core, args.level)
         params, misfits = extract.extract(frequency, admittance, mirror, rest, laws)
         (run / PARAMS_FILE).write_text(param_text(params, args.level))
@@ -199,9 +226,10 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:
-        if transistor_run is not None and transistor_run.poll() is None:
-            transistor_run.kill()
-            transistor_run.wait()
+        for process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     return 0
 
 

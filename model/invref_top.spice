@@ -1,8 +1,10 @@
 * invref top level with the Verilog-A model in place of the circuit, parameters from a .param line
 .subckt invref vdd vss vin vfb vout en test sel atest
 ncore vin vfb vout vss invref_core
-* estimated wire load of the top level
-cvout vout vss 10f
+* route loads of the top level on the pins, as in circuits/invref.spice
+cvout vout vss 2f
+cvfb vfb vss 10f
+cvin vin vss 3f
 .ends invref
 
 .model invref_core invref_model gm1={gm1} go1={go1} c1={c1} gm3={gm3} c3={c3} nvt3={nvt3} cc={cc} rz={rz}

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from decks import ROOT, run_bench as run_deck
@@ -54,9 +55,15 @@ def test_itest_bench_sees_swapped_enables(tmp_path):
     assert abs(figures["top_copy_pct"]) > 1 or abs(figures["vbn_readout_mv"]) > 3
 
 
+def largest_step(folder, name, columns):
+    time, _ = measure.read_wrdata(str(folder / name), columns)
+    return float(np.diff(time).max())
+
+
 def test_step_bench(tmp_path):
     # the stand-in follows its input at once, so VOUT is the 1 ns source edge plus 1 mV
     run_bench(tmp_path, "step")
+    assert largest_step(tmp_path, "step.txt", 2) == pytest.approx(200e-12, rel=1e-3)
     figures = measure.step_figures(str(tmp_path))
     assert figures["settle_rise_ns"] == pytest.approx(1.0, abs=0.05)
     assert figures["settle_fall_ns"] == pytest.approx(1.0, abs=0.05)
@@ -77,6 +84,8 @@ def test_startup_bench(tmp_path, ramp, ramp_s):
     expected = tau * math.log(peak / 2e-3) if peak > 2e-3 else 0.0
     ready = measure.startup_figures(str(tmp_path))["ready_us"]
     assert ready == pytest.approx(expected * 1e6, abs=0.01)
+    # 10 ns steps after the fast ramp, a thousandth of the slow one
+    assert largest_step(tmp_path, "startup.txt", 2) == pytest.approx(max(10e-9, ramp_s / 1000), rel=1e-3)
 
 
 @pytest.mark.parametrize("start", ["0", "0.75", "1.5"])
@@ -92,6 +101,7 @@ def test_wake_bench(tmp_path, start):
     assert figures["fall_end_ua"] == pytest.approx(0.0, abs=1e-3)
     assert figures["fall_move_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["fall_inner_low_mv"] == pytest.approx(0.0, abs=0.01)
+    assert largest_step(tmp_path, "wake.txt", 2) == pytest.approx(2e-9, rel=1e-3)
     wake = measure.wake_figures(str(tmp_path))["wake_us"]
     if start == "0.75":
         assert wake == 0.0

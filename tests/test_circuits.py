@@ -52,3 +52,28 @@ def test_no_multiplier_on_own_subcircuits():
         for words, params in devices(cell).values():
             if words[0].lower().startswith("x") and any(own in words for own in OWN_CELLS):
                 assert "m" not in params, f"{cell}: {words[0]} carries m="
+
+
+# route loads of the top level, which the model's decks copy
+
+def route_loads(path, subckt):
+    """{net: farads} of the capacitors to ground inside one subcircuit."""
+    text = (ROOT / path).read_text()
+    body = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.M | re.S)
+    assert body, f"{path} has no .subckt {subckt}"
+    loads = {}
+    for name, net, ground, value in re.findall(r"^(c\w+) (\w+) (vss|0) (\d+)f$", body.group(0), re.M):
+        loads[net] = float(value) * 1e-15
+    return loads
+
+
+PIN_NETS = {"vout", "vfb", "vin"}
+
+
+def test_model_decks_carry_the_top_level_route_loads():
+    top = route_loads("circuits/invref.spice", "invref")
+    assert {"vbn", "vcn", "vout", "vfb"} <= set(top)
+    inner = route_loads("benches/model_core.sp", "core_blocks")
+    pins = route_loads("model/invref_top.spice", "invref")
+    assert inner == {net: value for net, value in top.items() if net not in PIN_NETS}
+    assert pins == {net: value for net, value in top.items() if net in PIN_NETS}
