@@ -15,17 +15,23 @@ The four analog blocks (the core, that is the OTA with Cc and Rz, the bias,
 the test-current copy and the test mux) are drawn in Magic from the kit's
 device generators, each signed off alone. The decoder is written in
 SystemVerilog and its subcircuit is generated from the routed netlist of the
-kit's stock standard-cell flow. Every figure of the sign-off run on this page
-comes from the extracted netlists of the four blocks (capacitance only)
-inside the whole circuit with the routed decoder ("extracted blocks"). The
-top level's routes between the blocks keep their estimated loads until the
-macro is assembled. Figures of runs outside CI that were made before the
-bias, copy and mux were drawn (the load and supply-rejection curves, the
-mismatch record, the crossings and the kickback record) say "extracted core",
-with the other blocks from their schematics and estimated wire loads. A
-Verilog-A model of the core takes its parameters from block runs of the
-extracted core at each corner and is held to the transistors' settling. Each
-figure names the run that made it and its source.
+kit's stock standard-cell flow. A top-level script places the five and
+wires them into one macro, which is signed off as one cell with its LEF
+(The macro).
+
+Every figure of the whole-circuit sign-off run on this page comes from the
+extracted netlists of the four blocks (capacitance only) inside the whole
+circuit with the routed decoder ("extracted blocks"), with each top-level
+route as one capacitor taken from the extracted macro or, where that came
+within half of it, the earlier estimate. The UGF row is also judged on the
+extraction of the whole macro ("extracted macro"). Figures of runs outside
+CI that were made before the bias, copy and mux were drawn (the load and
+supply-rejection curves, the mismatch record, the crossings and the
+kickback record) say "extracted core", with the other blocks from their
+schematics and estimated wire loads. A Verilog-A model of the core takes
+its parameters from block runs of the extracted core at each corner and is
+held to the transistors' settling ("model"). Each figure names the run that
+made it and its source.
 
 Block diagram
 -------------
@@ -83,7 +89,7 @@ Pins
      - input
      - CMOS levels of VDD, driven to a rail (both at mid-rail draw 28 uA at typical with EN low); TEST low is the normal mode
    * - ATEST
-     - analog
+     - inout
      - test readout, open while TEST is low
 
 Modes
@@ -196,32 +202,32 @@ over within the wake time below, and the ADC does not convert before then.
      - 0.28 to 0.30
      - 0.13 to 0.15
    * - Dip of a held 0.75 V below its final value on wake (mV)
-     - 310
+     - 309
      - 269
-     - 410
-     - 324
+     - 407
+     - 320
    * - Lowest VOUT after EN falls, from 0.75 V (mV)
-     - 691
+     - 692
      - 698
      - 703
-     - 684
+     - 685
    * - Largest move of VOUT in the microsecond after EN falls (mV)
-     - 61
+     - 60
      - 55
-     - 49
+     - 50
      - 67
    * - Lowest of sink and vcn in that microsecond (mV)
-     - 283
-     - 181
-     - 384
-     - 323
-   * - Peak supply current as EN falls (uA)
-     - 607
-     - 490
+     - 272
+     - 169
      - 383
-     - 719
+     - 322
+   * - Peak supply current as EN falls (uA)
+     - 602
+     - 487
+     - 380
+     - 708
    * - Highest rep above VDD after EN falls with the readout on (mV)
-     - 17.3
+     - 17.2
      - 14.5
      - 16.5
      - 19.2
@@ -257,7 +263,7 @@ vbn itself never reaches the pin, so a meter or a tester on ATEST cannot move
 the bias of the running buffer. Entering and leaving the copy mode moves VOUT
 by 28 uV at most, with a 10 MOhm meter of 10 pF or 100 pF on ATEST or a
 tester forcing 0.6 V. Entering and leaving the readout, and SEL rising under
-the tester, move it by 0.27 to 0.82 mV, because the replica leg switches on
+the tester, move it by 0.29 to 0.89 mV, because the replica leg switches on
 with the readout and its mirror gate shares vp with the bias (rows
 ``testmode_vout_sel_low``, ``testmode_vout_sel_high`` and
 ``testmode_vout_sel_rise``, four corners, extracted blocks and the routed
@@ -448,40 +454,40 @@ settling of both edges. Parameters pass only through files of the same run.
      - UGF, model / core responses (MHz)
      - PM, model / core responses (deg)
    * - typical
-     - 13.35 / 12.78
-     - 13.97 / 13.77
-     - +4.4
-     - +1.5
+     - 13.38 / 12.84
+     - 14.01 / 13.82
+     - +4.2
+     - +1.3
      - 54.9 / 55.1
      - 62.2 / 60.8
    * - slow_hot
-     - 13.80 / 13.72
-     - 15.44 / 15.37
-     - +0.6
-     - +0.5
+     - 13.90 / 13.84
+     - 15.48 / 15.45
+     - +0.4
+     - +0.2
      - 44.5 / 44.5
      - 67.1 / 65.8
    * - slow_cold
-     - 15.50 / 14.93
-     - 17.02 / 16.87
-     - +3.8
-     - +0.9
-     - 47.0 / 47.1
+     - 15.55 / 15.01
+     - 17.06 / 16.93
+     - +3.6
+     - +0.8
+     - 47.1 / 47.1
      - 65.1 / 63.8
    * - fast_cold
-     - 11.88 / 11.19
-     - 16.37 / 16.19
-     - +6.2
-     - +1.1
-     - 67.9 / 68.3
-     - 57.0 / 55.4
+     - 11.91 / 11.24
+     - 16.45 / 16.26
+     - +6.0
+     - +1.2
+     - 67.9 / 68.2
+     - 57.0 / 55.5
 
 The locked rows ``model_rise`` and ``model_fall`` allow ±15 %. The model rises
-about 0.55 to 0.7 ns late at three corners, most likely because it leaves out
+about 0.5 to 0.7 ns late at three corners, most likely because it leaves out
 the tail node; the fall agrees within 1.5 %. The UGF
 and phase margin columns compare the loop computed from the model's equations
 with the loop computed from the core's measured port responses; the loop
-bench itself gives 54.8 MHz and 60.6 deg at typical. The output cascode
+bench itself gives 54.7 MHz and 60.5 deg at typical. The output cascode
 enters the model only through the fitted go2 and c2 at out.
 
 .. list-table:: Model parameters, ``signoff run signoff/invref.toml``, extracted blocks
@@ -513,20 +519,20 @@ enters the model only through the fitted go2 and c2 at out.
      - 483 / 391
      - 607 / 433
    * - Cc (fF) / Rz (ohm)
-     - 804 / 663
+     - 803 / 663
      - 883 / 727
      - 883 / 721
-     - 724 / 603
+     - 724 / 604
    * - gm6 (mS)
      - 4.51
      - 4.13
      - 4.01
      - 5.07
    * - go2 (uS) / c2 (fF)
-     - 51.3 / 282
-     - 62.8 / 297
-     - 53.5 / 286
-     - 48.3 / 271
+     - 51.3 / 290
+     - 62.8 / 304
+     - 53.5 / 293
+     - 48.3 / 278
    * - cin (fF)
      - 56.4
      - 56.8
@@ -740,7 +746,8 @@ circuit.
      - (routed)
      - flow rows (Test-control logic, above)
 
-The five blocks hold 11922 um2 together, before the top level's routes.
+The five blocks hold 11922 um2 together, 58 % of the macro's area (The
+macro, below).
 
 The bias holds the beta multiplier's K = 8 array as a 3 by 3 block of 2 um by
 1 um fingers with xm1 at its centre, the cascodes xm1c and xm2c interleaved
@@ -778,7 +785,108 @@ farthest N+ point 3.62 um from a substrate tie in the core (LU.b allows
 closest neighbour of a wide Metal1 line is 0.27 um away in the core and
 0.295 um in the bias (0.22 um needed), and of a wide Metal2 line 0.28 um in
 the bias (0.24 um needed). No other wide line has a neighbour within twice its
-limit, and no block has TopMetal2.
+limit, and no block has TopMetal2. On the whole macro the same check finds
+the blocks' worst cases again, since the top level adds no device and no
+wide line.
+
+The macro
+---------
+
+The macro is one cell, invref, 187.0 um wide and 109.7 um tall (20514 um2,
+``invref.area_um2`` of ``signoff run signoff/invref_macro.toml``). The
+top-level script layout/invref.tcl reads the four blocks' GDS and the
+decoder's routed die as they were signed off, places them and wires them
+with straight metal, and ``make macro`` writes build/layout/invref.gds and
+its LEF abstract build/layout/invref.lef.
+
+.. image:: plots/invref_layout.png
+
+The macro (``make layout-plot``). The core sits on a routing channel along
+the bottom edge with its input pins facing left. The copy is mirrored so
+its gate and sense pins face the core, and sits left of the current-source
+array with its three units level with M8's row, between two of M5's rows,
+7 um from the array's first column. The bias sits right of the core, and
+its replica diode xm10 lies level with the top M5 row, 24 um from the
+array's last column (Design review, finding 22). The decoder and the mux
+fill the space under the bias, next to the bias's control pins and its vrep
+pin.
+
+vbn leaves the bias's left edge, runs down the gap beside the core and
+along the bottom channel on Metal4 to the array's gate bus at the core's
+lower left corner, and on up the gap between the copy and the core to the
+copy's gate filter. vcn goes straight up the same gap to the cascode's
+gate on the core's right edge. The copy's drain runs along the channel to
+the mux, 3 um from vbn. The decoder's outputs climb into a channel of
+Metal3 tracks between the decoder and the bias, and pd_b runs on along the
+core's top edge, above it. None of the decoder's or ATEST's routes passes
+over the core, so they stay clear of x1, d3 and the tail. Every block's ground drops
+to one VSS trunk.
+
+Route widths follow the current. The supply trunks along the bottom and top
+edges are 3 um wide on Metal3, Metal4 and Metal5 with vias between, for the
+macro's 0.3 mA with under 2 mV of drop from end to end. Each block's vss
+and vdd join the trunks as wide as the block's own pin, except the copy's,
+whose 10 um pins carry 6 uA and nothing, so 1 um of each is drawn. The
+decoder and the mux take VDD from a 2 um Metal5 strap over the bias, which
+has no Metal5 of its own. VOUT leaves at the core's full 1.52 um pin width
+for the load's charging current, ATEST at the mux's 0.8 um pin, and every
+bias and logic route is 0.2 to 0.4 um wide. The VFB riser keeps 1.9 um from
+vbn's, because VFB moves with every step (2.5 fF between the two in the
+extraction).
+
+``signoff run signoff/invref_macro.toml`` judges the macro as one cell:
+zero DRC errors, an LVS match of the whole macro with the decoder's
+standard cells, the LEF check (size, each pin on its own net's metal, all
+metal under a pin or an obstruction), and the locked UGF row at the four
+corners on the extracted macro, 44.2 MHz at slow_hot to 67.8 MHz at fast_cold
+(54.7 MHz at typical). The extraction holds 1325 fF of
+wiring, against 1160 fF in the four blocks' own extractions. The planted
+fault (a missing via on the vbn route between the channel and the riser
+beside the core) splits vbn and fails the LVS.
+
+The pins of the macro, from its LEF (``make pins`` writes this table):
+
+.. include:: macro_pins.rst
+
+The radio team gets the macro as these views:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Layout
+     - build/layout/invref.gds
+     - ``make macro`` (not committed)
+   * - Abstract
+     - build/layout/invref.lef (CLASS BLOCK, SYMMETRY X Y)
+     - ``make macro`` (not committed)
+   * - Verilog view
+     - views/invref.v, a black box with every pin and the supplies
+     - hand-written, read by Yosys and Icarus in tests/test_macro_views.py,
+       which checks its pins against the LEF and circuits/invref.spice
+   * - SPICE netlist
+     - circuits/invref.spice and the five block subcircuits
+     - hand-written, the decoder's generated from its routed netlist
+   * - Model
+     - model/invref.va
+     - Verilog-A, with parameters from the extracted core (Verilog-A model)
+
+For integration, note that VFB and VOUT sit side by side on the bottom edge
+and must be tied together at the ADC's reference pin, not inside the
+macro. EN, TEST, SEL, VFB, VOUT and ATEST are Metal2 pins on the bottom
+edge, under the VSS trunk, so they are reached from below the macro. The
+supplies are best joined on their Metal5 trunks, from above or from either
+side. The control inputs each drive 0.18 um2 of gate (ANTENNAGATEAREA in the
+LEF), so a long top-level route to them may need an antenna diode.
+
+The top level's own routes are simulated in signoff/invref.toml as one
+capacitor a net on circuits/invref.spice. These were estimates of 2 fF per
+10 um of route until the macro was drawn. Where the extracted macro gave a
+route load more than half away from its estimate, the schematic now holds
+the extracted figure (doc/notes, Route loads of the extracted macro, from
+``make route-loads``).
 
 Mismatch
 --------
@@ -1053,7 +1161,7 @@ saturation there. A wider M6 reaches 55 dB at those crossings only by taking
 the unity-gain frequency at slow_hot close to its 40 MHz limit (doc/notes,
 loop gain at 0.85 V and the output cascode).
 
-The unity-gain frequency is 44.3 MHz at slow_hot, above the 40 MHz limit but
+The unity-gain frequency is 44.2 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row. Forty tail units reach it at every corner, but
 leave 52 deg at fast_cold and put a sixth of the mismatch samples above
 0.4 mW (doc/notes, UGF stretch).
@@ -1080,6 +1188,8 @@ ADC's capacitor decays within microseconds there.
 EN, TEST and SEL must be driven to a rail. Left at mid-rail through 10 kOhm
 they draw up to 68 uA at fast_cold (Pins, above).
 
-The top level's routes between the blocks carry estimated loads (24 fF on
-vbn and vcn, 10 fF on VOUT, a few fF on the enables) until the macro is
-assembled and extracted as one cell.
+The whole-circuit runs simulate each top-level route as one capacitor to
+VSS, so the coupling between routes (2.5 fF between VFB and vbn, for example)
+is seen only by the UGF row on the extracted macro. The loads of vbn, vrep,
+en_ib, en_v, en_vb and pd_b stay at their estimates, which lie within half
+of the extracted figures (doc/notes, Route loads of the extracted macro).

@@ -361,9 +361,11 @@ minimum switches added to copies of the schematics and a leakage run at ff,
        three units and the replica's two are drawn as the core's 2 um by
        5 um unit with end dummies in their own blocks, checked by the LVS of
        ``signoff run signoff/invref_itest.toml`` and ``invref_bias.toml``,
-       with the copy and ``vbn_readout`` rows on the extracted blocks. Their
-       place beside the core's M5 rows comes with the macro's floorplan
-       (``invref_macro`` on the pending list).
+       with the copy and ``vbn_readout`` rows on the extracted blocks. In the
+       macro (layout/invref.tcl) the copy's units sit 7 um left of the
+       array, level with M8's row between two M5 rows, and the replica diode
+       24 um right of it, level with the top M5 row. The LVS of the whole
+       macro in ``signoff run signoff/invref_macro.toml`` holds them there.
    * - 30
      - Putting the copy's and replica's units inside the core's array would
        break three LVS comparisons (the core would hold 140 units against
@@ -375,8 +377,10 @@ minimum switches added to copies of the schematics and a leakage run at ff,
        the top level.
      - The LVS of each block's own sign-off (``signoff run
        signoff/invref_bias.toml``, ``invref_itest.toml``, ``invref_tmux.toml``,
-       each SIGNOFF PASS); the copy row on each extracted block. The vbn route
-       waits for the macro (``invref_macro`` on the pending list).
+       each SIGNOFF PASS); the copy row on each extracted block. vbn runs
+       from the bias to the array and on to the copy in the macro, whose LVS
+       (``signoff run signoff/invref_macro.toml``) checks it, and whose
+       planted fault (a missing via on that route) fails the LVS.
    * - 32
      - The stock power grid always draws a TopMetal1/TopMetal2 ring with
        stripes 75.6 um apart, so a die sized for ten cells gets no stripe and
@@ -551,8 +555,8 @@ Review of the signed-off macro
 
 The signed-off macro was reviewed for its margin over the whole input range
 and load, and for what its users need beyond the rows. Finding 27, the
-assembly of the macro from its drawn blocks, is not covered yet and stands on
-the pending list as ``invref_macro``.
+assembly of the macro from its drawn blocks, is covered by the macro's own
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -620,8 +624,12 @@ the pending list as ``invref_macro``.
      - The test-mode bench runs one scenario a run, seven runs side by side
        of 8 us (3 us for SEL rising) with steps of up to 2 ns, the model
        bench runs its transistor step beside its block runs, and ``make
-       typical`` runs every bench at once on the machine's cores. A fresh
-       clone's ``make typical`` takes 2 min 4 s on 8 cores.
+       typical`` runs every bench at once on the machine's cores. Once
+       every block was simulated as its extraction it took 3 min 15 s, so
+       each bench's largest time step now follows what it measures and the
+       model bench runs its core deck in four parts side by side (doc/notes,
+       Time budget of make typical). A fresh clone's ``make typical`` takes
+       1 min 27 s on 8 cores (commit 1661344).
      - The README gives the time of a fresh clone's ``make typical`` and the
        commit it was taken on.
    * - 26
@@ -635,6 +643,24 @@ the pending list as ``invref_macro``.
      - The flow rows ``flow_violations``, ``flow_setup_slack`` and
        ``flow_hold_slack`` of ``signoff run signoff/invref.toml``
        (0 violations, setup slack 5.28 ns, hold slack 0.67 ns); the decoder's area in the datasheet.
+   * - 27
+     - Only the core was drawn. The bias, copy, mux and the top-level routes
+       were schematics with estimated wire loads, and there was no macro GDS
+       or LEF for integration.
+     - medium
+     - Every block drawn and signed off alone, then layout/invref.tcl places
+       the five and wires them with straight metal. ``make macro`` writes the
+       GDS and the LEF, and views/invref.v is the black-box Verilog view.
+       The top level's route loads take the extracted figures where the
+       estimates were more than half off (doc/notes, Route loads of the
+       extracted macro).
+     - ``signoff run signoff/invref_macro.toml``: DRC zero, LVS match of the
+       whole macro with the decoder's standard cells, the LEF check, and the
+       ``ugf`` row at every corner on the extracted macro (44.2 MHz at
+       slow_hot, 67.8 MHz at fast_cold); the
+       planted via fault on vbn fails the LVS. tests/test_macro_views.py
+       reads the Verilog view with Yosys and Icarus and checks its pins
+       against the LEF and circuits/invref.spice.
    * - 29
      - gain_high at 55 dB failed with no way named to reach it.
      - high
@@ -669,7 +695,7 @@ schematics.
      - high
      - vcn has no power-down switch. It decays through its two diodes once
        the mirror is off, so the cascode stays on while M7 turns off with
-       vbn. VOUT now moves down by 51 to 66 mV (``signoff run
+       vbn. VOUT now moves down by 50 to 67 mV (``signoff run
        signoff/invref.toml``, extracted core, four corners).
      - ``power_down_move`` row (largest move of VOUT in the microsecond
        after EN falls, printed) at every corner, wake bench.
