@@ -52,7 +52,7 @@ set width 187.0
 set height 109.7
 set core_x 43.1;    set core_y 12.0
 set copy_x 1.0;     set copy_y 36.0;    set copy_w 39.1
-set bias_x 120.22;  set bias_y 32.5;    set bias_w 64.6;   set bias_h 73.05
+set bias_x 120.22;  set bias_y 32.5;    set bias_w 64.6
 set tctl_x 120.22;  set tctl_y 4.5;     set tctl_h 22.68
 set tmux_x 143.42;  set tmux_y 14.0;    set tmux_w 15.8;   set tmux_h 6.2
 
@@ -68,11 +68,8 @@ getcell invref_tmux 180 child 0 0 parent [expr {$tmux_x + $tmux_w}]um [expr {$tm
 identify xtmux
 
 # pins of the placed blocks, in macro coordinates
-proc core {x y} { list [expr {$::core_x + $x}] [expr {$::core_y + $y}] }
 proc copy_x {x} { expr {$::copy_x + $::copy_w - $x} }
 proc copy_y {y} { expr {$::copy_y + $y} }
-proc bias {x y} { list [expr {$::bias_x + $x}] [expr {$::bias_y + $y}] }
-proc tctl {x y} { list [expr {$::tctl_x + $x}] [expr {$::tctl_y + $y}] }
 proc tmux_x {x} { expr {$::tmux_x + $::tmux_w - $x} }
 proc tmux_y {y} { expr {$::tmux_y + $::tmux_h - $y} }
 
@@ -237,13 +234,12 @@ to_mux $en_ib_x [tmux_x 9.61] [expr {$pd_b_track + 2.8}]
 
 # control inputs: from the decoder's left edge down the gap to the bottom
 # edge, under the vss trunk on Metal2
-set pin_bottom 6.2
-foreach {name pin_y x drop_y} {en 9.66 119.6 4.6  test 10.5 118.9 5.4  sel 11.34 118.2 6.2} {
+foreach {name pin_y x via_y} {en 9.66 119.6 4.6  test 10.5 118.9 5.4  sel 11.34 118.2 6.2} {
     set y [expr {$tctl_y + $pin_y}]
     hwire m3 [expr {$x - 0.1}] [expr {$tctl_x + 0.5}] $y 0.2
-    vwire m3 $x $drop_y $y 0.2
-    stack $x $drop_y 2 3
-    vwire m2 $x 0 $drop_y 0.2
+    vwire m3 $x $via_y $y 0.2
+    stack $x $via_y 2 3
+    vwire m2 $x 0 $via_y 0.2
     port_pin $name m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.6 input signal
 }
 
