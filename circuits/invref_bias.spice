@@ -53,12 +53,15 @@ xs10 vrep en_vb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xs11 rep en_v vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * start-up
-xm6 xu vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up, about 0.1 uA is the only static cost
+* At ss, 1.32 V and -40 C with the high passives xm6 outpulls xm7, whose gate
+* vn sits in weak inversion there, so x stays high and xm8 keeps drawing
+* current from vp. The start-up does not release at that corner.
+xm6 xu vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up
 * The pull-up's long gate stays on vss and a small switch between it and x
 * cuts it off instead. With the gate on pd, its 7.5 um2 of gate drove x to
 * -0.6 V and VDD + 0.3 V at the EN edges.
 xs6 x pd xu vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xm7 x vn vss vss sg13_lv_nmos w=0.15u l=1u ; pulls x low once vn is up
+xm7 x vn vss vss sg13_lv_nmos w=0.15u l=1u ; pulls x low once vn is up, except at ss, 1.32 V and -40 C (above)
 xm8 vp x vss vss sg13_lv_nmos w=0.5u l=1u ; kicks current from vp into vss while x is high
 
 * power-down: mirror gates to vdd, NMOS gates and the kick to vss

@@ -9,7 +9,8 @@ multiplier. The bias resistor and the Miller zero resistor are the same rppd,
 so gm, bandwidth and Rz·gm6 follow one resistor over process and temperature
 instead of kT/q. The second stage's current source M7 has an NMOS cascode,
 whose gate vcn comes from a branch of the bias, so the loop gain holds 55 dB
-up to the top of the input range.
+up to the top of the input range at the four signed-off corners (Known
+limitations).
 
 The four analog blocks (the core, that is the OTA with Cc and Rz, the bias,
 the test-current copy and the test mux) are drawn in Magic from the kit's
@@ -1160,6 +1161,13 @@ the low passives (crossings, below), because M6 keeps only about 70 mV above
 saturation there. A wider M6 reaches 55 dB at those crossings only by taking
 the unity-gain frequency at slow_hot close to its 40 MHz limit (doc/notes,
 loop gain at 0.85 V and the output cascode).
+
+At ss, 1.32 V and -40 C with the high passives the start-up does not release.
+The start-up node x stays high and xm8 keeps drawing current from vp, so the
+bias current there is not set by RB alone. The pull-up xm6 sees the whole
+supply on its gate, while the pull-down xm7 sees vn in weak inversion at that
+corner. The crossings (above) run ss, 1.32 V and -40 C with the low passives
+only.
 
 The unity-gain frequency is 44.2 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row. Forty tail units reach it at every corner, but

@@ -668,6 +668,12 @@ configuration.
        (doc/notes, loop gain at 0.85 V and the output cascode); the cascode
        was taken.
      - ``gain_high`` row; the note's attempts table.
+   * - 50
+     - At ss, 1.32 V, -40 C with the high passives the start-up node x stays
+       high, so xm8 keeps drawing from vp.
+     - low
+     - None. Stated in the datasheet (Known limitations).
+     - None. No bench reads x.
 
 Review of the output cascode
 ----------------------------

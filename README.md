@@ -1,6 +1,6 @@
 # invref
 
-invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4 GHz radio, on IHP SG13G2 at 1.2 V (sg13_lv devices). It follows a 0.65 to 0.85 V reference tap, fed through 5 kOhm, into the 2 pF reference input of the ADC, and settles each 0.2 V kick within the sample. The amplifier is a two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS common-source driver, Cc in cap_cmim through Rz in rppd). Its bias comes from a constant-gm beta multiplier whose resistor is the same rppd as Rz, so the bandwidth and the zero follow one resistor over process and temperature instead of kT/q. An NMOS cascode on the second stage's current source, with its gate vcn from a branch of the bias, holds the loop gain at 55 dB up to the top of the input range. A test mode shows a 1:10 copy of the tail current, or the bias voltage, at the ATEST pin.
+invref is a unity-gain reference buffer hard macro for the baseband ADC of a 2.4 GHz radio, on IHP SG13G2 at 1.2 V (sg13_lv devices). It follows a 0.65 to 0.85 V reference tap, fed through 5 kOhm, into the 2 pF reference input of the ADC, and settles each 0.2 V kick within the sample. The amplifier is a two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS common-source driver, Cc in cap_cmim through Rz in rppd). Its bias comes from a constant-gm beta multiplier whose resistor is the same rppd as Rz, so the bandwidth and the zero follow one resistor over process and temperature instead of kT/q. An NMOS cascode on the second stage's current source, with its gate vcn from a branch of the bias, holds the loop gain at 55 dB up to the top of the input range at the four signed-off corners (datasheet, Known limitations). A test mode shows a 1:10 copy of the tail current, or the bias voltage, at the ATEST pin.
 
 ```
             VDD ──┬─────────────────┬──────────────────────────┐
