@@ -53,8 +53,8 @@ xs10 vrep en_vb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xs11 rep en_v vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * start-up
-* At ss, 1.32 V and -40 C with the high passives xm6 outpulls xm7, whose gate
-* vn sits in weak inversion there, so x stays high and xm8 keeps drawing
+* At ss, 1.32 V and -40 C with the high passives xm6 outpulls xm7, which vn
+* leaves in weak inversion there, so x stays high and xm8 keeps drawing
 * current from vp. The start-up does not release at that corner.
 xm6 xu vss vdd vdd sg13_lv_pmos w=0.15u l=50u ; weak pull-up
 * The pull-up's long gate stays on vss and a small switch between it and x

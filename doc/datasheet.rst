@@ -1164,10 +1164,10 @@ loop gain at 0.85 V and the output cascode).
 
 At ss, 1.32 V and -40 C with the high passives the start-up does not release.
 The start-up node x stays high and xm8 keeps drawing current from vp, so the
-bias current there is not set by RB alone. The pull-up xm6 sees the whole
-supply on its gate, while the pull-down xm7 sees vn in weak inversion at that
-corner. The crossings (above) run ss, 1.32 V and -40 C with the low passives
-only.
+bias current there is not set by RB alone. The pull-up xm6 has the whole
+supply across its gate, while vn leaves the pull-down xm7 in weak inversion at
+that corner. The crossings (above) run ss, 1.32 V and -40 C with the low
+passives only.
 
 The unity-gain frequency is 44.2 MHz at slow_hot, above the 40 MHz limit but
 below the 50 MHz stretch row. Forty tail units reach it at every corner, but
